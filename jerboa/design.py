@@ -1,0 +1,55 @@
+"""Design files: the sizes that the netlist writer and the layout generator share."""
+
+import math
+import tomllib
+from pathlib import Path
+
+from jerboa import DesignError
+
+MIXER_KEYS = {
+    "switch_width": float,
+    "switch_length": float,
+    "switch_fingers": int,
+    "cbb": float,
+    "cin": float,
+    "cin_parasitic": float,
+    "cin_units": int,
+}
+
+
+def number(section, key, value, kind):
+    where = f"[{section}] {key}"
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"{where} must be a number, not {value!r}")
+    if kind is int and not isinstance(value, int):
+        raise DesignError(f"{where} must be a whole number, not {value!r}")
+    if not math.isfinite(value):
+        raise DesignError(f"{where} must be finite, not {value!r}")
+    return kind(value)
+
+
+def load(path):
+    """Reads and checks a design file; every size is present, numeric and in range."""
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"design file {path} does not exist")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise DesignError(f"design file {path} is not valid TOML: {error}") from error
+    if "mixer" not in data or not isinstance(data["mixer"], dict):
+        raise DesignError(f"design file {path} has no [mixer] table")
+    mixer = data["mixer"]
+    unknown = sorted(set(mixer) - set(MIXER_KEYS))
+    if unknown:
+        raise DesignError(f"design file {path}: unknown key(s) in [mixer]: {', '.join(unknown)}")
+    sizes = {}
+    for key, kind in MIXER_KEYS.items():
+        if key not in mixer:
+            raise DesignError(f"design file {path}: [mixer] {key} is missing")
+        sizes[key] = number("mixer", key, mixer[key], kind)
+        if sizes[key] <= 0 and key != "cin_parasitic":
+            raise DesignError(f"design file {path}: [mixer] {key} must be positive, not {sizes[key]}")
+    if not 0 <= sizes["cin_parasitic"] < sizes["cin"]:
+        raise DesignError(f"design file {path}: [mixer] cin_parasitic must lie between 0 and cin")
+    return {"mixer": sizes, "source": str(path)}
