@@ -1,11 +1,14 @@
 DESIGN ?= specs/first_sizing.toml
+PDK_ROOT ?= /opt/pdk
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 # the checkout comes first on the path, so a patched copy runs its own code
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 CELL := jerboa_mixer
 
-.PHONY: all install views test check check-guard clean
+SHELL := bash
+
+.PHONY: all install views test check check-guard budgets study-clock-power clean
 
 all: views
 
@@ -27,6 +30,21 @@ check-guard: views
 
 check: test views
 	signoff run signoff/jerboa_rx.toml
+
+# CPU time of each layout check, for doc/budgets.rst
+budgets: views
+	@for part in drc lvs pex; do \
+	    TIMEFORMAT="budget $$part: %U s user, %S s system, %R s wall"; \
+	    time signoff run signoff/jerboa_rx.toml --only $$part > build/budget_$$part.log 2>&1 \
+	        || { tail -n 5 build/budget_$$part.log; exit 1; }; \
+	    tail -n 1 build/budget_$$part.log; \
+	done
+
+# second review of the plan, case 1
+study-clock-power:
+	mkdir -p build/study/clock_input_power
+	echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt' > build/study/clock_input_power/kit.lib
+	cd build/study/clock_input_power && ngspice -b $(CURDIR)/benches/study/clock_input_power.spice
 
 clean:
 	rm -rf build

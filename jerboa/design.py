@@ -16,6 +16,9 @@ MIXER_KEYS = {
     "cin_units": int,
 }
 
+# the mixer layout keeps the rf node symmetric with one unit per arm
+RF_UNITS = 4
+
 
 def number(section, key, value, kind):
     where = f"[{section}] {key}"
@@ -50,6 +53,11 @@ def load(path):
         sizes[key] = number("mixer", key, mixer[key], kind)
         if sizes[key] <= 0 and key != "cin_parasitic":
             raise DesignError(f"design file {path}: [mixer] {key} must be positive, not {sizes[key]}")
+    if sizes["cin_units"] != RF_UNITS:
+        raise DesignError(
+            f"design file {path}: [mixer] cin_units must be {RF_UNITS}, one rf capacitor unit in each arm "
+            f"of the mixer, not {sizes['cin_units']}"
+        )
     if not 0 <= sizes["cin_parasitic"] < sizes["cin"]:
         raise DesignError(f"design file {path}: [mixer] cin_parasitic must lie between 0 and cin")
     return {"mixer": sizes, "source": str(path)}

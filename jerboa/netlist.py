@@ -21,7 +21,8 @@ def environment():
 
 
 def number(value):
-    return f"{value:.6g}"
+    # every drawn size lies on the 5 nm grid, so six decimals hold it exactly
+    return f"{round(value, 6):.12g}"
 
 
 def mixer(design, kit):

@@ -80,6 +80,8 @@ RULES = {
     "via.5a": 0.085,     # met1 enclosure of via, one direction
     "m2.1": 0.14,
     "m2.2": 0.14,
+    "m2.3b": 0.28,       # spacing of met2 wider than m2.wide
+    "m2.wide": 3.0,
     "m2.4": 0.055,       # met2 enclosure of via
     "m2.5": 0.085,
     "via2.1a": 0.2,

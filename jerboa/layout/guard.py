@@ -44,22 +44,25 @@ def frame(cell, name, outer, inner):
 def ring_cuts(cell, name, outer, band, size, offset, space):
     """Square cuts along a ring of width band inside outer, offset from its outer edge.
 
-    The bottom and top rows run the full length and hold the corner cuts; the
-    side columns start one spacing clear of them.
+    Each side owns the corner ahead of it going clockwise and stops one spacing
+    short of the next, so a square ring's cuts look the same after a quarter turn.
     """
-    inner_gap = round(band - offset - size, 6)
-    margin = max(0.0, round(space - inner_gap, 6))
-    xs = cut_row(outer.left, outer.right, size, space, offset)
-    ys = cut_row(outer.bottom + band, outer.top - band, size, space, margin)
-    rows = (round(outer.bottom + offset, 6), round(outer.top - offset - size, 6))
-    columns = (round(outer.left + offset, 6), round(outer.right - offset - size, 6))
-    for y in rows:
-        for x in xs:
+    step = size + space
+    near = (round(outer.bottom + offset, 6), round(outer.left + offset, 6))
+    far = (round(outer.top - offset - size, 6), round(outer.right - offset - size, 6))
+    sides = (
+        (cut_row(outer.left, outer.right - step, size, space, offset), near[0], False),
+        (cut_row(outer.bottom + step, outer.top, size, space, offset), near[1], True),
+        (cut_row(outer.left + step, outer.right, size, space, offset), far[0], False),
+        (cut_row(outer.bottom, outer.top - step, size, space, offset), far[1], True),
+    )
+    count = 0
+    for positions, fixed, vertical in sides:
+        for position in positions:
+            x, y = (fixed, position) if vertical else (position, fixed)
             rect(cell, name, x, y, x + size, y + size)
-    for x in columns:
-        for y in ys:
-            rect(cell, name, x, y, x + size, y + size)
-    return 2 * (len(xs) + len(ys))
+        count += len(positions)
+    return count
 
 
 def inner_box(diff, implant):

@@ -18,8 +18,12 @@ from jerboa.pdk import RULES
 PORTS = ("rf", "g0", "g1", "g2", "g3", "bb0", "bb1", "bb2", "bb3", "vss")
 # switch 0 stands this far above the x axis; the rf patch fills the gap between switches
 LIFT = 0.5
-# clearance between the switches' wiring and the first capacitor plate
+# clearance from the centre to the first capacitor plate, grown for tall switches
 ARM = 16.0
+# room between the guard ring's inner edge and the plates for the baseband stacks and ring ties
+RING_TO_PLATE = 8.08
+# room from the rf unit's centre line past its half width to the plates beside it
+UNIT_TO_PLATE = 6.0
 STRAP = 2.0       # width of met4 straps and of the gate line's via pad
 GATE_LINE = 1.0   # width of the met2 gate line
 
@@ -27,6 +31,13 @@ GATE_LINE = 1.0   # width of the met2 gate line
 def turn(phase):
     """Quarter turns clockwise for phase 0 to 3."""
     return db.DCplxTrans(1.0, -90.0 * phase, False, 0.0, 0.0)
+
+
+def ring_inner(switch):
+    """The box inside the guard ring around all four turned copies of a switch."""
+    reach = max(abs(switch.outline.left), switch.outline.top, abs(switch.gate_bar.top))
+    side = snap(reach + 0.5)
+    return db.DBox(-side, -side, side, side)
 
 
 def quarter(layout, design, kit):
@@ -42,27 +53,32 @@ def quarter(layout, design, kit):
     gap = snap(patch + 0.6)
     switch = nfet_lvt(cell, sizes["switch_width"], sizes["switch_length"], sizes["switch_fingers"],
                       x=-gap - span, y=LIFT)
+    inner = ring_inner(switch)
+    cin_side = geometry["cin_side"]
+    arm = max(ARM, snap(inner.right + RING_TO_PLATE), snap(cin_side / 2 + UNIT_TO_PLATE))
     rf_band = switch.bands["b"]
     rect(cell, "met2", rf_band.right - 0.5, rf_band.bottom, 0.0, rf_band.top)
 
     # baseband band out to its via stack
     bb_band = switch.bands["a"]
-    stack_right = -(ARM - 4.0)
-    stack = db.DBox(stack_right - STRAP, bb_band.bottom, stack_right, bb_band.top)
+    stack_right = -(arm - 4.0)
+    # a narrow finger leaves the band too thin for via2, so the stack keeps at least STRAP
+    middle = bb_band.center().y
+    reach = max(bb_band.height(), STRAP) / 2
+    stack = db.DBox(stack_right - STRAP, snap(middle - reach), stack_right, snap(middle + reach))
     rect(cell, "met2", stack.left, bb_band.bottom, bb_band.left + 0.5, bb_band.top)
     via_stack(cell, stack, "met2", "met4")
 
     # Cbb0 and its met4 strap
     cbb_side = geometry["cbb_side"]
-    cbb = mim(cell, -ARM - cbb_side, ARM, cbb_side, cbb_side)
-    rect(cell, "met4", stack.left, stack.bottom, stack.right, ARM + STRAP)
-    rect(cell, "met4", -ARM - 1.0, ARM, stack.right, ARM + STRAP)
+    cbb = mim(cell, -arm - cbb_side, arm, cbb_side, cbb_side)
+    rect(cell, "met4", stack.left, stack.bottom, stack.right, arm + STRAP)
+    rect(cell, "met4", -arm - 1.0, arm, stack.right, arm + STRAP)
 
     # rf unit of the north arm, its strap from the centre and its plate's tie to Cbb0
-    cin_side = geometry["cin_side"]
-    unit = mim(cell, snap(-cin_side / 2), ARM, cin_side, cin_side)
-    rect(cell, "met4", -STRAP / 2, 0.0, STRAP / 2, ARM + 1.0)
-    tie_bottom = snap(ARM + cin_side / 2 - STRAP)
+    unit = mim(cell, snap(-cin_side / 2), arm, cin_side, cin_side)
+    rect(cell, "met4", -STRAP / 2, 0.0, STRAP / 2, arm + 1.0)
+    tie_bottom = snap(arm + cin_side / 2 - STRAP)
     rect(cell, "met3", cbb.bottom.right - 0.1, tie_bottom, unit.bottom.left + 0.1, tie_bottom + 2 * STRAP)
 
     # gate bar up to a met2 line that runs north to the cell's edge
@@ -77,10 +93,12 @@ def quarter(layout, design, kit):
         "switch": switch,
         "cbb": cbb,
         "unit": unit,
-        "bb_label": db.DPoint(stack.center().x, ARM + STRAP / 2),
+        "bb_label": db.DPoint(stack.center().x, arm + STRAP / 2),
         "gate_label": db.DPoint(centre, edge - GATE_LINE),
         "gate": gate,
         "edge": edge,
+        "inner": inner,
+        "arm": arm,
     }
 
 
@@ -100,16 +118,14 @@ def draw(design, kit):
     via_stack(top, db.DBox(-STRAP / 2, -STRAP / 2, STRAP / 2, STRAP / 2), "met2", "met4")
 
     # guard ring around the four switches
-    reach = max(abs(switch.outline.left), switch.outline.top, abs(switch.gate_bar.top))
-    inner = db.DBox(-reach - 0.5, -reach - 0.5, reach + 0.5, reach + 0.5)
-    inner = db.DBox(snap(inner.left), snap(inner.bottom), snap(inner.right), snap(inner.top))
-    ring = ptap_ring(top, inner)
+    ring = ptap_ring(top, places["inner"])
 
     # ring corners up to the capacitor plates
     outer = ring.outer
     width = snap((ring.outer.width() - ring.inner.width()) / 2)
     tie = db.DBox(outer.left - 1.5 + width, outer.top - width, outer.left + width, outer.top + 1.5 - width)
-    plate = db.DBox(-ARM, tie.bottom, tie.right, ARM)
+    arm = places["arm"]
+    plate = db.DBox(-arm, tie.bottom, tie.right, arm)
     for phase in range(4):
         turned = turn(phase)
         via_stack(top, turned * tie, "met1", "met3")
@@ -118,7 +134,7 @@ def draw(design, kit):
 
     # rf line from the north unit to the cell's edge
     edge = places["edge"]
-    rect(top, "met4", -STRAP / 2, ARM, STRAP / 2, edge)
+    rect(top, "met4", -STRAP / 2, arm, STRAP / 2, edge)
 
     # labels
     label(top, "met4", "rf", 0.0, edge - STRAP / 2)

@@ -17,6 +17,10 @@ BAR_GAP = 0.25
 BAR_HEIGHT = 0.35
 # met1 stripe wide enough to enclose a via on both sides
 STRIPE = snap(RULES["via.1a"] + 2 * RULES["via.4a"])
+STRIPE_OVERHANG = 0.02
+# met2 bands sit 0.1 um inside each half of a finger and each must hold one via
+BAND_INSET = 0.1
+MIN_FINGER = snap(2 * (2 * BAND_INSET + RULES["via.1a"] + 2 * RULES["via.5a"]))
 
 
 @dataclass
@@ -40,9 +44,15 @@ def check_size(width, length, fingers):
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise DesignError(f"nfet fingers must be a whole number of at least 1, not {fingers!r}")
     finger = width / fingers
-    if finger < 0.42:
+    # sizes come as decimal fractions, so compare a hair below each limit
+    if finger < 0.42 - 1e-9:
         raise DesignError(f"nfet finger width {finger:.3f} um is under 0.42 um, which the kit does not model")
-    if length < RULES["poly.1a"]:
+    if finger < MIN_FINGER - 1e-9:
+        raise DesignError(
+            f"nfet finger width {finger:.3f} um is under {MIN_FINGER} um, the narrowest finger "
+            "whose two met2 bands each hold a via"
+        )
+    if length < RULES["poly.1a"] - 1e-9:
         raise DesignError(f"nfet length {length} um is under the kit's minimum of {RULES['poly.1a']} um")
     if abs(snap(finger) - finger) > 1e-9 or abs(snap(length) - length) > 1e-9:
         raise DesignError(f"nfet finger width {finger} um and length {length} um must lie on the 5 nm grid")
@@ -74,7 +84,9 @@ def nfet_lvt(cell, width, length, fingers, x=0.0, y=0.0):
     for k in range(fingers):
         left = snap(x + OUTER + k * pitch)
         gates.append(rect(cell, "poly", left, y - RULES["poly.8"], left + length, bar_bottom))
-    bar = rect(cell, "poly", x + OUTER, bar_bottom, x + span - OUTER, bar_top)
+    # a single short gate is narrower than one licon with its poly enclosure
+    bar_reach = max(span / 2 - OUTER, RULES["licon.1"] / 2 + RULES["licon.8a"])
+    bar = rect(cell, "poly", snap(x + span / 2 - bar_reach), bar_bottom, snap(x + span / 2 + bar_reach), bar_top)
     licon_bottom = snap((bar_bottom + bar_top - RULES["licon.1"]) / 2)
     contact_row = db.DBox(bar.left, licon_bottom, bar.right, licon_bottom + RULES["licon.1"])
     xs = cut_row(bar.left, bar.right, RULES["licon.1"], RULES["licon.2"], RULES["licon.8a"])
@@ -95,9 +107,13 @@ def nfet_lvt(cell, width, length, fingers, x=0.0, y=0.0):
     li_bottom = licon_ys[0] - RULES["li.5"]
     li_top = licon_ys[-1] + RULES["licon.1"] + RULES["li.5"]
     half = snap(y + finger / 2)
+    # bands wider than m2.wide keep the wide-metal spacing between them
+    middle = BAND_INSET
+    if finger / 2 - 2 * BAND_INSET > RULES["m2.wide"]:
+        middle = RULES["m2.3b"] / 2
     bands = {
-        "b": db.DBox(x - 0.1, snap(y + 0.1), x + span + 0.1, snap(half - 0.1)),
-        "a": db.DBox(x - 0.1, snap(half + 0.1), x + span + 0.1, snap(top - 0.1)),
+        "b": db.DBox(x - 0.1, snap(y + BAND_INSET), x + span + 0.1, snap(half - middle)),
+        "a": db.DBox(x - 0.1, snap(half + middle), x + span + 0.1, snap(top - BAND_INSET)),
     }
     stripes = {"a": [], "b": []}
     for region in range(fingers + 1):
@@ -108,9 +124,10 @@ def nfet_lvt(cell, width, length, fingers, x=0.0, y=0.0):
         for cy in licon_ys:
             rect(cell, "licon", cx, cy, cx + RULES["licon.1"], cy + RULES["licon.1"])
         li = rect(cell, "li", cx, li_bottom, cx + RULES["licon.1"], li_top)
-        cuts(cell, "mcon", li, RULES["ct.1"], RULES["ct.2"], 0.0, 0.0)
+        cuts(cell, "mcon", li, RULES["ct.1"], RULES["ct.2"], 0.0, RULES["m1.5"] - STRIPE_OVERHANG)
         centre = cx + RULES["licon.1"] / 2
-        stripe = rect(cell, "met1", centre - STRIPE / 2, li_bottom - 0.02, centre + STRIPE / 2, li_top + 0.02)
+        stripe = rect(cell, "met1", centre - STRIPE / 2, li_bottom - STRIPE_OVERHANG,
+                      centre + STRIPE / 2, li_top + STRIPE_OVERHANG)
         terminal = "a" if region % 2 == 0 else "b"
         stripes[terminal].append(stripe)
         band = bands[terminal]

@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan of ``jerboa_rx`` was reviewed before design work began, and every
+finding changed the plan. This table keeps each finding with the test or run
+that covers it in this project. A row names the item of the plan's order of
+work that will cover it, until that test or run exists.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - failing case
+     - severity
+     - fix in the plan
+     - covered by
+   * - 1
+     - A single Dickson stage lifts VBOOST only to 0.94 V at tt and 0.63 V at
+       ss_cold after 0.3 us. The bypass switches then stay open, every code
+       behaves as code 7 and the model bench misses by about 18 dB at code 0.
+       DC analyses leave the unclocked pump near VDD less a threshold.
+     - fatal
+     - A cross-coupled doubler with pfet output switches and a clamp to 1.4 to
+       1.7 V. The rx bench prints VBOOST, and DC benches drive it directly.
+     - planned in items 6, 12 and 14
+   * - 2
+     - A trnoise NF from about 2 us of record has a bandwidth-time product
+       near 2 and scatters by several dB between runs. The 3rd to 9th LO
+       harmonics carry most of the switch noise, and through ``jerboa_rx`` no
+       switch can be held on.
+     - fatal
+     - A noise bench on the composed extracted mixer and TIA with gate
+       pulses from the lo bench, a step of at most 50 ps, B T of at least 50 in
+       CI and 200 by make, and nf_check with switch 0 driven directly.
+     - planned in item 13
+   * - 3
+     - The plan's bench costs add up to 145 to 211 CPU minutes, far past the
+       60 minute limit of CI on 2 cores.
+     - fatal
+     - NF at three corners, a short iq form, every code in one model deck, the
+       2/pi^2 fault against committed results and recorded CPU times.
+     - CPU times in doc/budgets.rst, made by ``make budgets`` in every CI run
+       (layout checks so far)
+   * - 4
+     - A minimum C2MOS divider loaded by two NOR inputs mis-divides, and small
+       LO stages give about 1 degree sigma of I/Q error, so mean plus 3 sigma
+       passes the 3 degree limit.
+     - serious
+     - Divider output buffers, and a sizer that holds the path delay sigma to
+       5 ps from the mismatch tables.
+     - planned in items 5 and 12
+   * - 5
+     - The res_xhigh_po of the constant-gm reference raises the TIA current
+       1.48 times at ff_hot, which takes 30 uA at tt to about 427 uW in all.
+     - serious
+     - 20 to 25 uA at tt, and the sizer closes the power budget at the worst
+       corner.
+     - planned in items 4 and 12
+   * - 6
+     - At 30 uA Gm is 0.86 mS and R_BB about 1.25 kohm, so RF = 4 kohm gives
+       16.8 dB of gain at tt, short of the 20 dB row.
+     - serious
+     - RF from the device tables, with a default of 8 to 12 kohm.
+     - planned in items 4 and 14
+   * - 7
+     - RF = R0 (1 + code) with R0 near 1 kohm puts code 0 on the TIA's gain
+       null, where a 5% error in Gm moves the gain by 3 dB.
+     - serious
+     - RF = RF_min + code R_step with Gm RF_min at least 3 at every corner.
+     - planned in items 4 and 14
+   * - 8
+     - lo_gap is measured on inner nets, which a bench cannot probe under a
+       layout fault, so the overlap fault cannot be caught.
+     - serious
+     - lo0 to lo3 and g0 to g3 labelled on metal in the top cell.
+     - planned in item 8. The mixer's g0 to g3 are labelled on met2
+       (tests/test_mixer_layout.py).
+   * - 9
+     - A stopped, mis-dividing or runt LO leaves the smallest gap positive or
+       empty, and lo_gap passes.
+     - serious
+     - The lo post-script demands the expected crossings, period and a duty of
+       15 to 35% per phase.
+     - planned in items 5 and 16
+   * - 10
+     - Items 1, 4 and 7 of the first order of work were several times three
+       hours each.
+     - serious
+     - Seventeen items of about three hours each.
+     - the issue list
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 11
+     - The power row averages the power of the ideal clk_p and clk_n sources.
+       A capacitive input gives back on the falling edge what it took on the
+       rising one, so that average is near zero while a real clock driver
+       draws C VDD^2 f from its supply.
+     - serious
+     - The rx bench counts each clock input as VDD times the average of the
+       current its source delivers. The rule stands in the pending row of the
+       power figure until the bench exists.
+     - ``make study-clock-power``. Planned in item 12.
+
+The study ``make study-clock-power`` drives 15 fF and the input of a clock
+inverter (pfet 8/0.35, nfet 4/0.15) from ideal 1.0 V sources at 866 MHz and
+averages over ten whole periods at tt. Its results are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - load
+     - net average of V I
+     - VDD times the delivered current
+   * - 15 fF
+     - 0.06 uW
+     - 12.99 uW
+   * - clock inverter input
+     - 3.63 uW
+     - 17.23 uW
+
+The 15 fF result equals C VDD^2 f = 12.99 uW, so the net average would hide
+about 26 uW over the two clock pins.

@@ -1,0 +1,8 @@
+[mixer]
+switch_width = 40.0
+switch_length = 0.15
+switch_fingers = 8.5
+cbb = 15.0
+cin = 3.0
+cin_parasitic = 0.15
+cin_units = 4

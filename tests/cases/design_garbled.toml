@@ -1,0 +1,2 @@
+[mixer
+switch_width = 40

@@ -1,0 +1,55 @@
+# jerboa-sizer
+
+jerboa-sizer sizes, draws and signs off microwatt mixer-first receiver front ends on the SKY130 process. Its first design is `jerboa_rx`, a four-phase passive mixer with boosted 25% LO pulses and complementary inverter TIAs, signed off at 433 MHz from 1.0 V.
+
+The package `jerboa` reads a design file, writes SPICE netlists from jinja2 templates and draws layouts with klayout.db from primitives of its own. The sign-off command `signoff` then runs the kit's DRC, LVS and RC extraction on what we built and judges the specification.
+
+## What is built
+
+| cell | contents | state |
+|---|---|---|
+| `jerboa_mixer` | four nfet_01v8_lvt switches on one rf node, a 15 pF MIM capacitor on each baseband node, the rf MIM units and a substrate guard ring | clean in DRC and LVS, extracted with RC |
+
+The sizes come from `specs/first_sizing.toml` until the sizer exists. Every row of the specification and every cell still to be built is listed in `signoff/pending`, and `doc/` holds the design notes.
+
+## Set-up and use
+
+The project needs a Linux machine with Python 3.11 or later, GNU make, ngspice, Magic, Netgen, KLayout, the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`) and the `signoff` command on the path. On a fresh clone two commands do all the set-up.
+
+```
+make          # installs into build/venv, writes build/netlist/ and build/gds/
+make check    # installs, runs the tests, builds from source, runs signoff
+```
+
+`make check` is the test command that CI runs through `.ci/run`. Other targets are listed below.
+
+| target | what it does |
+|---|---|
+| `make test` | the pytest suite alone |
+| `make check-guard` | our guard-ring check on the built mixer |
+| `make budgets` | CPU time of DRC, LVS and extraction, one `signoff run --only` each |
+| `make study-clock-power` | the clock-input power study of doc/design_review.rst |
+| `make clean` | removes build/ |
+
+A different design file is given as `make DESIGN=path/to/design.toml`.
+
+## Sign-off
+
+`signoff` is a tool this project needs but does not contain. `make check` ends with `signoff run signoff/jerboa_rx.toml`, and the last line that it prints decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`, which is where the project stands today.
+
+The specification lives in `signoff/jerboa_rx.limits.toml`, a locked copy that we never edit.
+
+## Python packages
+
+`make install` makes a virtual environment in build/venv that also sees the system's site packages, and installs jinja2, klayout and pytest into it from PyPI. Of the mission's list, numpy, scipy, pandas and matplotlib are not imported by any module yet, so they are not installed.
+
+## Files
+
+| path | contents |
+|---|---|
+| `jerboa/` | the Python package |
+| `specs/` | design files |
+| `benches/` | ngspice decks |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest, with `tests/cases` for inputs we write and `tests/faults` for planted bugs |
+| `doc/` | design notes, the design review and the run budgets |
