@@ -33,15 +33,6 @@ def netlist(first, kit):
     return WRITERS[CELL](first, kit)
 
 
-def with_units(tmp_path, units):
-    """A copy of the first sizing with another number of rf capacitor units."""
-    text, count = re.subn(r"^cin_units\s*=\s*\d+", f"cin_units = {units}", FIRST.read_text(), flags=re.M)
-    assert count == 1
-    path = tmp_path / f"units_{units}.toml"
-    path.write_text(text)
-    return design.load(path)
-
-
 # reading the netlist
 
 def statements(text):
@@ -201,8 +192,8 @@ def test_mim_sizes_match_the_layout(netlist, layout, first):
     assert sum(units.values()) == first["mixer"]["cin_units"]
 
 
-def test_cin_units(tmp_path, kit):
-    text = WRITERS[CELL](with_units(tmp_path, 4), kit)
+def test_cin_units(netlist):
+    text = netlist
     rf_units = [nodes for _, nodes, _, _ in mims(text) if nodes == ["rf", "vss"]]
     assert len(rf_units) == 4
     assert len(mims(text)) == 8
