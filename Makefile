@@ -8,7 +8,7 @@ CELL := jerboa_mixer
 
 SHELL := bash
 
-.PHONY: all install views test check check-guard budgets study-clock-power clean
+.PHONY: all install views test check check-guard budgets study-clock-power study-mixer-sweep clean
 
 all: views
 
@@ -45,6 +45,10 @@ study-clock-power:
 	mkdir -p build/study/clock_input_power
 	echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt' > build/study/clock_input_power/kit.lib
 	cd build/study/clock_input_power && ngspice -b $(CURDIR)/benches/study/clock_input_power.spice
+
+# the sizings of tests/cases/mixer_sizings.txt through DRC, LVS and extraction
+study-mixer-sweep: install
+	benches/study/mixer_sweep.sh $(PYTHON) tests/cases/mixer_sizings.txt build/study/mixer_sweep
 
 clean:
 	rm -rf build

@@ -62,6 +62,17 @@ narrowest finger is 1.04 um, the smallest in which each band holds a via. A
 switch too tall for the arms moves the capacitors outward, so the cell grows
 with the switch.
 
+Other sizings
+-------------
+
+The sizer will change the switch and the capacitors, so the generator is also
+run at the sizings of ``tests/cases/mixer_sizings.txt``. They reach from one
+finger of 1.04 um to 20 fingers of 3 um and 80 um switches, with Cbb from 2 to
+15 pF and Cin up to 12 pF. ``tests/test_mixer_layout.py`` extracts the wiring of
+each with KLayout and checks that every label reaches its own devices and no
+two ports meet. ``make study-mixer-sweep`` takes each one through signoff's DRC,
+LVS and extraction, and all nine passed in the run of this change.
+
 Results
 -------
 

@@ -14,6 +14,7 @@ from jerboa.pdk import LAYERS, Kit
 
 ROOT = Path(__file__).parent.parent
 FIRST = ROOT / "specs" / "first_sizing.toml"
+CASES = Path(__file__).parent / "cases"
 CELL = "jerboa_mixer"
 LABEL_LAYERS = {LAYERS[name]: name for name in LAYERS if name.endswith(".label")}
 QUARTER_TURN = db.Trans(db.Trans.R90)
@@ -234,6 +235,32 @@ def test_wiring_check_sees_swapped_gates(mixer):
     found = wiring(copy)
     assert found != expected_wiring(design.load(FIRST)["mixer"])
     assert found["switch", 0, "g1", frozenset(("rf", "bb0"))] == 8
+
+
+# other sizings
+SIZINGS = [
+    tuple(float(word) if "." in word else int(word) for word in line.split())
+    for line in (CASES / "mixer_sizings.txt").read_text().splitlines()
+    if line.strip() and not line.startswith("#")
+]
+
+
+def resized(tmp_path, width, fingers, cbb, cin):
+    text = FIRST.read_text()
+    for key, value in (("switch_width", width), ("switch_fingers", fingers), ("cbb", cbb), ("cin", cin)):
+        text, count = re.subn(rf"^{key}\s*=\s*[0-9.]+", f"{key} = {value}", text, flags=re.M)
+        assert count == 1
+    path = tmp_path / "resized.toml"
+    path.write_text(text)
+    return design.load(path)
+
+
+@pytest.mark.parametrize("width, fingers, cbb, cin", SIZINGS)
+def test_other_sizings_wire_up(tmp_path, kit, width, fingers, cbb, cin):
+    sizes = resized(tmp_path, width, fingers, cbb, cin)
+    layout = written(draw(sizes, kit), tmp_path / f"{CELL}.gds")
+    assert label_faults(layout) == []
+    assert wiring(layout) == expected_wiring(sizes["mixer"])
 
 
 # quarter-turn symmetry

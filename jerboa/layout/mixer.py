@@ -33,9 +33,13 @@ def turn(phase):
     return db.DCplxTrans(1.0, -90.0 * phase, False, 0.0, 0.0)
 
 
-def ring_inner(switch):
-    """The box inside the guard ring around all four turned copies of a switch."""
-    reach = max(abs(switch.outline.left), switch.outline.top, abs(switch.gate_bar.top))
+def ring_inner(switch, stack):
+    """The box inside the guard ring around all four turned copies of a switch.
+
+    The met3 that ties the ring's corners to the plates runs above the ring, so the
+    ring also reaches past the top of the baseband via stack.
+    """
+    reach = max(abs(switch.outline.left), switch.outline.top, abs(switch.gate_bar.top), stack.top)
     side = snap(reach + 0.5)
     return db.DBox(-side, -side, side, side)
 
@@ -53,20 +57,23 @@ def quarter(layout, design, kit):
     gap = snap(patch + 0.6)
     switch = nfet_lvt(cell, sizes["switch_width"], sizes["switch_length"], sizes["switch_fingers"],
                       x=-gap - span, y=LIFT)
-    inner = ring_inner(switch)
-    cin_side = geometry["cin_side"]
-    arm = max(ARM, snap(inner.right + RING_TO_PLATE), snap(cin_side / 2 + UNIT_TO_PLATE))
     rf_band = switch.bands["b"]
     rect(cell, "met2", rf_band.right - 0.5, rf_band.bottom, 0.0, rf_band.top)
 
     # baseband band out to its via stack
+    # A narrow finger leaves the band too thin for via2, so the stack keeps at least STRAP.
+    # Its met4 must also stay clear of the rf strap in the west arm, which a low stack would touch.
     bb_band = switch.bands["a"]
+    height = max(bb_band.height(), STRAP)
+    bottom = max(snap(bb_band.center().y - height / 2), STRAP / 2 + RULES["m4.5ab"])
+    rows = db.DBox(0.0, bottom, 0.0, snap(bottom + height))
+    inner = ring_inner(switch, rows)
+    cin_side = geometry["cin_side"]
+    arm = max(ARM, snap(inner.right + RING_TO_PLATE), snap(cin_side / 2 + UNIT_TO_PLATE))
     stack_right = -(arm - 4.0)
-    # a narrow finger leaves the band too thin for via2, so the stack keeps at least STRAP
-    middle = bb_band.center().y
-    reach = max(bb_band.height(), STRAP) / 2
-    stack = db.DBox(stack_right - STRAP, snap(middle - reach), stack_right, snap(middle + reach))
+    stack = db.DBox(stack_right - STRAP, rows.bottom, stack_right, rows.top)
     rect(cell, "met2", stack.left, bb_band.bottom, bb_band.left + 0.5, bb_band.top)
+    rect(cell, "met2", stack.left, min(stack.bottom, bb_band.bottom), stack.right, stack.top)
     via_stack(cell, stack, "met2", "met4")
 
     # Cbb0 and its met4 strap
