@@ -33,13 +33,13 @@ def turn(phase):
     return db.DCplxTrans(1.0, -90.0 * phase, False, 0.0, 0.0)
 
 
-def ring_inner(switch, stack):
+def ring_inner(switch, stack_top):
     """The box inside the guard ring around all four turned copies of a switch.
 
     The met3 that ties the ring's corners to the plates runs above the ring, so the
     ring also reaches past the top of the baseband via stack.
     """
-    reach = max(abs(switch.outline.left), switch.outline.top, abs(switch.gate_bar.top), stack.top)
+    reach = max(abs(switch.outline.left), switch.outline.top, abs(switch.gate_bar.top), stack_top)
     side = snap(reach + 0.5)
     return db.DBox(-side, -side, side, side)
 
@@ -66,12 +66,12 @@ def quarter(layout, design, kit):
     bb_band = switch.bands["a"]
     height = max(bb_band.height(), STRAP)
     bottom = max(snap(bb_band.center().y - height / 2), STRAP / 2 + RULES["m4.5ab"])
-    rows = db.DBox(0.0, bottom, 0.0, snap(bottom + height))
-    inner = ring_inner(switch, rows)
+    top = snap(bottom + height)
+    inner = ring_inner(switch, top)
     cin_side = geometry["cin_side"]
     arm = max(ARM, snap(inner.right + RING_TO_PLATE), snap(cin_side / 2 + UNIT_TO_PLATE))
     stack_right = -(arm - 4.0)
-    stack = db.DBox(stack_right - STRAP, rows.bottom, stack_right, rows.top)
+    stack = db.DBox(stack_right - STRAP, bottom, stack_right, top)
     rect(cell, "met2", stack.left, bb_band.bottom, bb_band.left + 0.5, bb_band.top)
     rect(cell, "met2", stack.left, min(stack.bottom, bb_band.bottom), stack.right, stack.top)
     via_stack(cell, stack, "met2", "met4")
