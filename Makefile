@@ -8,7 +8,7 @@ CELL := jerboa_mixer
 
 SHELL := bash
 
-.PHONY: all install views test check check-guard budgets study-clock-power study-mixer-sweep clean
+.PHONY: all install views tables plots test check check-guard budgets study-clock-power study-mixer-sweep study-table-accuracy clean
 
 all: views
 
@@ -16,13 +16,24 @@ install: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
 	python3 -m venv --system-site-packages $(VENV)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test,plot]'
 	touch $@
 
 views: install
 	$(RUN) -m jerboa.build --design $(DESIGN) --out build
 
-test: install
+# device tables, rebuilt when their generator or the corners change
+TABLES := build/tables/.built
+tables: $(TABLES)
+
+$(TABLES): $(VENV)/.installed jerboa/devices.py jerboa/spice.py jerboa/pdk.py signoff/jerboa_rx.limits.toml
+	$(RUN) -m jerboa.devices build --out build/tables
+	touch $@
+
+plots: tables
+	$(RUN) -m jerboa.plots --tables build/tables --out doc/devices
+
+test: install tables
 	$(RUN) -m pytest -q
 
 check-guard: views
@@ -45,6 +56,10 @@ study-clock-power:
 	mkdir -p build/study/clock_input_power
 	echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt' > build/study/clock_input_power/kit.lib
 	cd build/study/clock_input_power && ngspice -b $(CURDIR)/benches/study/clock_input_power.spice
+
+# table lookups against a second simulation at random points, doc/devices.rst
+study-table-accuracy: tables
+	$(RUN) -m jerboa.devices accuracy --count 20 --seed 5
 
 # the sizings of tests/cases/mixer_sizings.txt through DRC, LVS and extraction
 study-mixer-sweep: install

@@ -2,12 +2,11 @@
 
 import argparse
 import os
-import shutil
 import sys
 import tempfile
 from pathlib import Path
 
-from jerboa import DesignError, design, netlist, pdk
+from jerboa import command, design, netlist, pdk
 from jerboa.layout import mixer
 
 CELLS = ("jerboa_mixer",)
@@ -44,14 +43,12 @@ def main(argv=None):
     parser.add_argument("--out", default="build")
     parser.add_argument("--kit", default=None, help="process kit under $PDK_ROOT (default: $PDK or sky130A)")
     options = parser.parse_args(argv)
-    try:
+
+    def work():
         for path in build(options.design, options.out, options.kit):
             print(f"wrote {path}")
-    except DesignError as error:
-        print(f"jerboa: error: {error}", file=sys.stderr)
-        return 2
-    return 0
 
+    return command(work)
 
 if __name__ == "__main__":
     sys.exit(main())

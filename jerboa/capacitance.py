@@ -1,23 +1,20 @@
 """Capacitance to ground of the mixer's rf and bb0 nodes, measured in ngspice and worked out by hand."""
 
 import argparse
-import ast
 import math
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
-from jerboa import DesignError, design as designs, pdk
+from jerboa import DesignError, design as designs, pdk, spice
 from jerboa.cells import mixer_geometry
 from jerboa.layout import mixer
 from jerboa.layout.mosfet import INNER, OUTER
-from jerboa.pdk import DEVICES, LAYERS
+from jerboa.pdk import DEVICES, LAYERS, fet_parameters, logical_lines, tech_rules
 
 NODES = ("rf", "bb0")
 CORNER = "tt"
@@ -139,24 +136,10 @@ def measure(netlist, node, bias=None, cell=None, kit=None, frequency=FREQUENCY, 
     if re.search(r"\bsky130_fd_pr__", text, re.I):
         library = (kit or pdk.Kit()).corner_library(CORNER)
 
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise DesignError("ngspice is not on PATH")
     with tempfile.TemporaryDirectory(prefix="jerboa-capacitance-") as scratch:
         run = Path(scratch)
-        (run / "deck.cir").write_text(deck(path.resolve(), cell, ports, node, bias, library, frequency))
-        try:
-            finished = subprocess.run([ngspice, "-b", "deck.cir"], cwd=run, capture_output=True,
-                                      text=True, timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise DesignError(f"ngspice did not finish {where} within {timeout} s") from None
-        # ngspice warns on its error stream of netlist lines that it drops, so anything there fails
-        complaints = [line.strip() for line in finished.stderr.splitlines() if line.strip()]
-        if complaints:
-            raise DesignError(f"ngspice complained about {where}: {' / '.join(complaints[:3])}")
-        if finished.returncode != 0:
-            raise DesignError(f"ngspice exited with {finished.returncode} on {where}")
-        conductance, susceptance = read_admittance(run, finished.stdout, where)
+        output = spice.run(deck(path.resolve(), cell, ports, node, bias, library, frequency), run, where, timeout)
+        conductance, susceptance = read_admittance(run, output, where)
 
     phase = math.degrees(math.atan2(susceptance, conductance))
     if abs(phase - 90.0) > PHASE_LIMIT:
@@ -175,223 +158,11 @@ def compare(first, second, band=BAND):
     return max(first, second) <= (1 + band) * min(first, second)
 
 
-# SPICE text
+# Magic's rules for the wiring term
 
-def logical_lines(text):
-    """Lines with comments dropped and '+' continuations joined."""
-    lines = []
-    for raw in text.splitlines():
-        line = re.split(r"\s[;$]", raw, maxsplit=1)[0].rstrip()
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:]
-        else:
-            lines.append(stripped)
-    return lines
-
-
-def assignments(text):
-    """name = value pairs of a .param or .model statement, values kept as text."""
-    depth, starts = 0, []
-    matches = {match.start(): match for match in re.finditer(r"([A-Za-z_]\w*)\s*=(?!=)", text)}
-    for position, character in enumerate(text):
-        if position in matches and depth == 0:
-            starts.append(matches[position])
-        depth += character in "{("
-        depth -= character in "})"
-    pairs = {}
-    for index, match in enumerate(starts):
-        end = starts[index + 1].start() if index + 1 < len(starts) else len(text)
-        pairs[match.group(1).lower()] = text[match.end():end].strip()
-    return pairs
-
-
-OPERATORS = {
-    ast.Add: lambda a, b: a + b,
-    ast.Sub: lambda a, b: a - b,
-    ast.Mult: lambda a, b: a * b,
-    ast.Div: lambda a, b: a / b,
-    ast.Pow: lambda a, b: a ** b,
-}
-
-FUNCTIONS = {
-    "sqrt": math.sqrt,
-    "abs": abs,
-    "exp": math.exp,
-    "log": math.log,
-    "min": min,
-    "max": max,
-    # the nominal value of a Monte Carlo draw
-    "gauss": lambda nominal, *spread: nominal,
-    "agauss": lambda nominal, *spread: nominal,
-}
-
-
-class Parameters:
-    """The .param values that one corner of the kit's combined library defines, evaluated on demand."""
-
-    def __init__(self, texts):
-        self.expressions = {}
-        self.values = {}
-        for text in texts:
-            depth = 0
-            for line in logical_lines(text):
-                keyword = line.split()[0].lower()
-                if keyword == ".subckt":
-                    depth += 1
-                elif keyword == ".ends":
-                    depth -= 1
-                elif keyword == ".param" and depth == 0:
-                    self.expressions.update(assignments(line[len(".param"):]))
-
-    def evaluate(self, expression, where):
-        text = expression.replace("{", "(").replace("}", ")").strip().lower()
-        try:
-            tree = ast.parse(text, mode="eval")
-        except SyntaxError:
-            raise DesignError(f"cannot read {where} = {expression!r}") from None
-        return self.walk(tree.body, where)
-
-    def walk(self, node, where):
-        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
-            return float(node.value)
-        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
-            value = self.walk(node.operand, where)
-            return -value if isinstance(node.op, ast.USub) else value
-        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
-            return OPERATORS[type(node.op)](self.walk(node.left, where), self.walk(node.right, where))
-        if isinstance(node, ast.Name):
-            return self[node.id]
-        if isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id in FUNCTIONS:
-            return FUNCTIONS[node.func.id](*(self.walk(argument, where) for argument in node.args))
-        raise DesignError(f"cannot evaluate {ast.unparse(node)!r} in {where}")
-
-    def __getitem__(self, name):
-        if name not in self.values:
-            if name not in self.expressions:
-                raise DesignError(f"the kit's library defines no parameter {name}")
-            # a placeholder catches a parameter that refers back to itself
-            self.values[name] = None
-            self.values[name] = self.evaluate(self.expressions[name], name)
-        if self.values[name] is None:
-            raise DesignError(f"parameter {name} of the kit's library refers back to itself")
-        return self.values[name]
-
-
-def corner_files(kit, corner=CORNER):
-    """The .lib section of the kit's combined library and the scalable model files it includes."""
-    text = kit.models.read_text()
-    section = re.search(rf"^\.lib\s+{corner}\s*$(.*?)^\.endl\s+{corner}\s*$", text, re.M | re.S | re.I)
-    if not section:
-        raise DesignError(f"{kit.models} has no .lib {corner} section")
-    body = section.group(1)
-    # the scalable models and their parameters live under continuous/; the other
-    # includes of the section hold the kit's older discrete devices
-    names = re.findall(r'^\.include\s+"?(continuous/[^"\s]+)"?', body, re.M | re.I)
-    files = [kit.models.parent / name for name in names]
-    missing = [str(path) for path in files if not path.is_file()]
-    if missing:
-        raise DesignError(f"the kit's {corner} library includes missing files: {', '.join(missing)}")
-    return body, files
-
-
-def fet_parameters(kit, device, length, width, names):
-    """Model parameters of device at one drawn length and finger width in um, from the kit's models."""
-    body, files = corner_files(kit)
-    texts = [body] + [path.read_text() for path in files]
-    parameters = Parameters(texts)
-    for text in texts:
-        match = re.search(rf"^\.subckt\s+{re.escape(device)}\b(.*?)^\.ends\s+{re.escape(device)}\b",
-                          text, re.M | re.S | re.I)
-        if match:
-            break
-    else:
-        raise DesignError(f"the kit's {CORNER} library has no subcircuit {device}")
-    lines = logical_lines(match.group(1))
-    instance = next((line.split() for line in lines if line[0].lower() == "m"), None)
-    if instance is None or len(instance) < 6:
-        raise DesignError(f"subcircuit {device} has no transistor line")
-    model = instance[5].lower()
-
-    # BSIM4 bins are bounded in metres, lmin <= L < lmax and wmin <= W < wmax
-    length_metres, width_metres = length * 1e-6, width * 1e-6
-    for line in lines:
-        words = line.split()
-        if len(words) < 3 or words[0].lower() != ".model" or not words[1].lower().startswith(model + "."):
-            continue
-        values = assignments(" ".join(words[3:]))
-        limits = [parameters.evaluate(values[key], f"{words[1]} {key}") for key in ("lmin", "lmax", "wmin", "wmax")]
-        if limits[0] <= length_metres < limits[1] and limits[2] <= width_metres < limits[3]:
-            missing = [name for name in names if name not in values]
-            if missing:
-                raise DesignError(f"model {words[1]} of {device} lacks {', '.join(missing)}")
-            return {name: parameters.evaluate(values[name], f"{words[1]} {name}") for name in names}
-    raise DesignError(f"no bin of {device} covers L = {length} um, W = {width} um")
-
-
-# Magic's tech file
-
-# Magic's type classes in the extract section, as the conductors we trace
-CLASSES = {
-    "allm4": "met4",
-    "allm3": "met3",
-    "allm2": "met2",
-    "allm1": "met1",
-    "allli": "li",
-    "*poly": "poly",
-    "allpolynonres": "poly",
-    "allactivenonfet": "diff",
-    "allactive": "diff",
-}
-
-
-@dataclass
-class CapacitanceRules:
-    """Magic's default capacitance rules, in aF/um2, aF/um and um."""
-
-    areacap: dict = field(default_factory=dict)
-    perimeter: dict = field(default_factory=dict)
-    overlap: dict = field(default_factory=dict)
-    sideoverlap: dict = field(default_factory=dict)
-    sidewall: dict = field(default_factory=dict)
-    halo: float = 0.0
-
-
-def tech_rules(kit):
-    """The nominal extraction style of the kit's Magic tech file."""
-    path = kit.tech / "magic" / f"{kit.name}.tech"
-    if not path.is_file():
-        raise DesignError(f"kit {kit.name} has no Magic tech file at {path}")
-    match = re.search(r"^extract\s*$(.*?)^end\s*$", path.read_text(), re.M | re.S)
-    if not match:
-        raise DesignError(f"{path} has no extract section")
-    rules = CapacitanceRules()
-    nominal = True
-    for raw in match.group(1).splitlines():
-        words = raw.split("#")[0].split()
-        if not words:
-            continue
-        if words[0] == "variants":
-            # blocks for "*" hold for every style; the nominal one is "()"
-            listed = "".join(words[1:]).split(",")
-            nominal = "*" in listed or "()" in listed
-            continue
-        if not nominal:
-            continue
-        if words[0] == "sidehalo":
-            rules.halo = float(words[1])
-        if not words[0].startswith("default") or len(words) < 4 or words[1] not in CLASSES:
-            continue
-        kind, layer = words[0][len("default"):], CLASSES[words[1]]
-        if kind in ("areacap", "perimeter"):
-            getattr(rules, kind)[layer] = float(words[3])
-        elif kind == "sidewall":
-            rules.sidewall[layer] = (float(words[3]), float(words[4]) if len(words) > 4 else 0.0)
-        elif kind in ("overlap", "sideoverlap") and len(words) >= 6 and words[3] in CLASSES:
-            getattr(rules, kind)[(layer, CLASSES[words[3]])] = float(words[5])
-
+def wiring_rules(kit):
+    """Magic's nominal rules, with every one that the wiring term reads."""
+    rules = tech_rules(kit)
     # every rule the wiring term reads
     needed = []
     for level, layer in enumerate(CONDUCTORS):
@@ -400,6 +171,7 @@ def tech_rules(kit):
             needed += [(kind, (layer, lower)) for lower in CONDUCTORS[:level] for kind in ("overlap", "sideoverlap")]
     missing = [f"default{kind} {key}" for kind, key in needed if key not in getattr(rules, kind)]
     if missing or rules.halo <= 0:
+        path = kit.tech / "magic" / f"{kit.name}.tech"
         raise DesignError(f"{path} lacks {', '.join(missing) or 'sidehalo'} in its nominal style")
     return rules
 
@@ -565,7 +337,7 @@ def hand_calculation(design, kit):
     geometry = mixer_geometry(design, kit)
     width, length, fingers = sizes["switch_width"], sizes["switch_length"], sizes["switch_fingers"]
     model = fet_parameters(kit, DEVICES["nfet_lvt"], length, geometry["finger"], JUNCTION)
-    rules = tech_rules(kit)
+    rules = wiring_rules(kit)
     drawing = Drawing(mixer.draw(design, kit))
 
     plates = {"rf": (geometry["cin_side"], sizes["cin_units"]), "bb0": (geometry["cbb_side"], 1)}

@@ -1,10 +1,9 @@
 """Design files: the sizes that the netlist writer and the layout generator share."""
 
 import math
-import tomllib
 from pathlib import Path
 
-from jerboa import DesignError
+from jerboa import DesignError, read_toml
 
 MIXER_KEYS = {
     "switch_width": float,
@@ -34,12 +33,7 @@ def number(section, key, value, kind):
 def load(path):
     """Reads and checks a design file; every size is present, numeric and in range."""
     path = Path(path)
-    if not path.is_file():
-        raise DesignError(f"design file {path} does not exist")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise DesignError(f"design file {path} is not valid TOML: {error}") from error
+    data = read_toml(path, "design")
     if "mixer" not in data or not isinstance(data["mixer"], dict):
         raise DesignError(f"design file {path} has no [mixer] table")
     mixer = data["mixer"]

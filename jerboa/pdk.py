@@ -1,7 +1,10 @@
-"""Kit facts: paths under $PDK_ROOT, layers, device names, corners and rules."""
+"""Kit facts: paths under $PDK_ROOT, layers, device names, corners and rules, and readers of its models and Magic tech file."""
 
+import ast
+import math
 import os
 import re
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from jerboa import DesignError
@@ -136,10 +139,11 @@ class Kit:
         if not self.models.is_file():
             raise DesignError(f"kit {name!r} has no model library at {self.models}")
 
-    def corner_library(self, process):
+    def corner_library(self, process, mismatch=False):
         if process not in CORNER_SECTIONS:
             raise DesignError(f"process corner {process!r} is not one of {', '.join(CORNER_SECTIONS)}")
-        return f".lib {self.models} {process}"
+        # the _mm sections add each device's own threshold offset
+        return f".lib {self.models} {process}{'_mm' if mismatch else ''}"
 
     def parameter(self, name, corner="nom"):
         """Nominal value of a .param in the kit's capacitor parameter file."""
@@ -164,3 +168,229 @@ class Kit:
         """Capacitance in fF of one cap_mim_m3_1 of w by l um, from the kit's densities."""
         ca, dw = self.mim_density()
         return ca * (w + dw) * (l + dw)
+
+
+# SPICE text
+
+def logical_lines(text):
+    """Lines with comments dropped and '+' continuations joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"\s[;$]", raw, maxsplit=1)[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def assignments(text):
+    """name = value pairs of a .param or .model statement, values kept as text."""
+    depth, starts = 0, []
+    matches = {match.start(): match for match in re.finditer(r"([A-Za-z_]\w*)\s*=(?!=)", text)}
+    for position, character in enumerate(text):
+        if position in matches and depth == 0:
+            starts.append(matches[position])
+        depth += character in "{("
+        depth -= character in "})"
+    pairs = {}
+    for index, match in enumerate(starts):
+        end = starts[index + 1].start() if index + 1 < len(starts) else len(text)
+        pairs[match.group(1).lower()] = text[match.end():end].strip()
+    return pairs
+
+
+OPERATORS = {
+    ast.Add: lambda a, b: a + b,
+    ast.Sub: lambda a, b: a - b,
+    ast.Mult: lambda a, b: a * b,
+    ast.Div: lambda a, b: a / b,
+    ast.Pow: lambda a, b: a ** b,
+}
+
+FUNCTIONS = {
+    "sqrt": math.sqrt,
+    "abs": abs,
+    "exp": math.exp,
+    "log": math.log,
+    "min": min,
+    "max": max,
+    # the nominal value of a Monte Carlo draw
+    "gauss": lambda nominal, *spread: nominal,
+    "agauss": lambda nominal, *spread: nominal,
+}
+
+
+class Parameters:
+    """The .param values that one corner of the kit's combined library defines, evaluated on demand."""
+
+    def __init__(self, texts):
+        self.expressions = {}
+        self.values = {}
+        for text in texts:
+            depth = 0
+            for line in logical_lines(text):
+                keyword = line.split()[0].lower()
+                if keyword == ".subckt":
+                    depth += 1
+                elif keyword == ".ends":
+                    depth -= 1
+                elif keyword == ".param" and depth == 0:
+                    self.expressions.update(assignments(line[len(".param"):]))
+
+    def evaluate(self, expression, where):
+        text = expression.replace("{", "(").replace("}", ")").strip().lower()
+        try:
+            tree = ast.parse(text, mode="eval")
+        except SyntaxError:
+            raise DesignError(f"cannot read {where} = {expression!r}") from None
+        return self.walk(tree.body, where)
+
+    def walk(self, node, where):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
+            value = self.walk(node.operand, where)
+            return -value if isinstance(node.op, ast.USub) else value
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](self.walk(node.left, where), self.walk(node.right, where))
+        if isinstance(node, ast.Name):
+            return self[node.id]
+        if isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id in FUNCTIONS:
+            return FUNCTIONS[node.func.id](*(self.walk(argument, where) for argument in node.args))
+        raise DesignError(f"cannot evaluate {ast.unparse(node)!r} in {where}")
+
+    def __getitem__(self, name):
+        if name not in self.values:
+            if name not in self.expressions:
+                raise DesignError(f"the kit's library defines no parameter {name}")
+            # a placeholder catches a parameter that refers back to itself
+            self.values[name] = None
+            self.values[name] = self.evaluate(self.expressions[name], name)
+        if self.values[name] is None:
+            raise DesignError(f"parameter {name} of the kit's library refers back to itself")
+        return self.values[name]
+
+
+def corner_files(kit, corner="tt"):
+    """The .lib section of the kit's combined library and the scalable model files it includes."""
+    text = kit.models.read_text()
+    section = re.search(rf"^\.lib\s+{corner}\s*$(.*?)^\.endl\s+{corner}\s*$", text, re.M | re.S | re.I)
+    if not section:
+        raise DesignError(f"{kit.models} has no .lib {corner} section")
+    body = section.group(1)
+    # the scalable models and their parameters live under continuous/; the other
+    # includes of the section hold the kit's older discrete devices
+    names = re.findall(r'^\.include\s+"?(continuous/[^"\s]+)"?', body, re.M | re.I)
+    files = [kit.models.parent / name for name in names]
+    missing = [str(path) for path in files if not path.is_file()]
+    if missing:
+        raise DesignError(f"the kit's {corner} library includes missing files: {', '.join(missing)}")
+    return body, files
+
+
+def model_parameters(kit, corner="tt"):
+    """The .param values of one corner of the kit's combined library."""
+    body, files = corner_files(kit, corner)
+    return Parameters([body] + [path.read_text() for path in files])
+
+
+def fet_parameters(kit, device, length, width, names, corner="tt"):
+    """Model parameters of device at one drawn length and finger width in um, from the kit's models."""
+    body, files = corner_files(kit, corner)
+    texts = [body] + [path.read_text() for path in files]
+    parameters = Parameters(texts)
+    for text in texts:
+        match = re.search(rf"^\.subckt\s+{re.escape(device)}\b(.*?)^\.ends\s+{re.escape(device)}\b",
+                          text, re.M | re.S | re.I)
+        if match:
+            break
+    else:
+        raise DesignError(f"the kit's {corner} library has no subcircuit {device}")
+    lines = logical_lines(match.group(1))
+    instance = next((line.split() for line in lines if line[0].lower() == "m"), None)
+    if instance is None or len(instance) < 6:
+        raise DesignError(f"subcircuit {device} has no transistor line")
+    model = instance[5].lower()
+
+    # BSIM4 bins are bounded in metres, lmin <= L < lmax and wmin <= W < wmax
+    length_metres, width_metres = length * 1e-6, width * 1e-6
+    for line in lines:
+        words = line.split()
+        if len(words) < 3 or words[0].lower() != ".model" or not words[1].lower().startswith(model + "."):
+            continue
+        values = assignments(" ".join(words[3:]))
+        limits = [parameters.evaluate(values[key], f"{words[1]} {key}") for key in ("lmin", "lmax", "wmin", "wmax")]
+        if limits[0] <= length_metres < limits[1] and limits[2] <= width_metres < limits[3]:
+            missing = [name for name in names if name not in values]
+            if missing:
+                raise DesignError(f"model {words[1]} of {device} lacks {', '.join(missing)}")
+            return {name: parameters.evaluate(values[name], f"{words[1]} {name}") for name in names}
+    raise DesignError(f"no bin of {device} covers L = {length} um, W = {width} um")
+
+
+# Magic's tech file
+
+# Magic's type classes in the extract section, as the conductors we trace
+CLASSES = {
+    "allm4": "met4",
+    "allm3": "met3",
+    "allm2": "met2",
+    "allm1": "met1",
+    "allli": "li",
+    "*poly": "poly",
+    "allpolynonres": "poly",
+    "allactivenonfet": "diff",
+    "allactive": "diff",
+}
+
+
+@dataclass
+class CapacitanceRules:
+    """Magic's default capacitance rules, in aF/um2, aF/um and um."""
+
+    areacap: dict = field(default_factory=dict)
+    perimeter: dict = field(default_factory=dict)
+    overlap: dict = field(default_factory=dict)
+    sideoverlap: dict = field(default_factory=dict)
+    sidewall: dict = field(default_factory=dict)
+    halo: float = 0.0
+
+
+def tech_rules(kit):
+    """The nominal extraction style of the kit's Magic tech file."""
+    path = kit.tech / "magic" / f"{kit.name}.tech"
+    if not path.is_file():
+        raise DesignError(f"kit {kit.name} has no Magic tech file at {path}")
+    match = re.search(r"^extract\s*$(.*?)^end\s*$", path.read_text(), re.M | re.S)
+    if not match:
+        raise DesignError(f"{path} has no extract section")
+    rules = CapacitanceRules()
+    nominal = True
+    for raw in match.group(1).splitlines():
+        words = raw.split("#")[0].split()
+        if not words:
+            continue
+        if words[0] == "variants":
+            # blocks for "*" hold for every style; the nominal one is "()"
+            listed = "".join(words[1:]).split(",")
+            nominal = "*" in listed or "()" in listed
+            continue
+        if not nominal:
+            continue
+        if words[0] == "sidehalo":
+            rules.halo = float(words[1])
+        if not words[0].startswith("default") or len(words) < 4 or words[1] not in CLASSES:
+            continue
+        kind, layer = words[0][len("default"):], CLASSES[words[1]]
+        if kind in ("areacap", "perimeter"):
+            getattr(rules, kind)[layer] = float(words[3])
+        elif kind == "sidewall":
+            rules.sidewall[layer] = (float(words[3]), float(words[4]) if len(words) > 4 else 0.0)
+        elif kind in ("overlap", "sideoverlap") and len(words) >= 6 and words[3] in CLASSES:
+            getattr(rules, kind)[(layer, CLASSES[words[3]])] = float(words[5])
+
+    return rules

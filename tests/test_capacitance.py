@@ -84,10 +84,13 @@ def test_hand_calculation_holds_the_drawn_plates(estimates):
     geometry = mixer_geometry(sizes, kit)
     units = sizes["mixer"]["cin_units"]
     rf, bb0 = estimates["rf"].terms, estimates["bb0"].terms
-    assert rf["mim"] == pytest.approx(units * kit.mim_capacitance(geometry["cin_side"], geometry["cin_side"]) * 1e-15)
-    assert bb0["mim"] == pytest.approx(kit.mim_capacitance(geometry["cbb_side"], geometry["cbb_side"]) * 1e-15)
-    assert rf["plate"] == pytest.approx(units * geometry["cin_side"] ** 2 * MET4_OVER_MET3)
-    assert bb0["plate"] == pytest.approx(geometry["cbb_side"] ** 2 * MET4_OVER_MET3)
+    # pytest.approx allows 1e-12 absolute unless told otherwise, a whole picofarad here
+    cin = kit.mim_capacitance(geometry["cin_side"], geometry["cin_side"])
+    cbb = kit.mim_capacitance(geometry["cbb_side"], geometry["cbb_side"])
+    assert rf["mim"] == pytest.approx(units * cin * 1e-15, rel=1e-9, abs=0)
+    assert bb0["mim"] == pytest.approx(cbb * 1e-15, rel=1e-9, abs=0)
+    assert rf["plate"] == pytest.approx(units * geometry["cin_side"] ** 2 * MET4_OVER_MET3, rel=1e-9, abs=0)
+    assert bb0["plate"] == pytest.approx(geometry["cbb_side"] ** 2 * MET4_OVER_MET3, rel=1e-9, abs=0)
     for terms in (rf, bb0):
         assert all(value > 0 for value in terms.values()), terms
 
@@ -102,7 +105,7 @@ def test_hand_calculation_holds_the_drawn_plates(estimates):
     ],
 )
 def test_measure_ideal_capacitors(case, node, farads):
-    assert measure(CASES / case, node) == pytest.approx(farads, rel=0.01)
+    assert measure(CASES / case, node) == pytest.approx(farads, rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize(

@@ -1,0 +1,5 @@
+[[corner]]
+name = "odd"
+process = "xx"
+vdd = 1.0
+temp = 27

@@ -10,7 +10,7 @@ The package `jerboa` reads a design file, writes SPICE netlists from jinja2 temp
 |---|---|---|
 | `jerboa_mixer` | four nfet_01v8_lvt switches on one rf node, a 15 pF MIM capacitor on each baseband node, the rf MIM units and a substrate guard ring | clean in DRC and LVS, extracted with RC |
 
-The sizes come from `specs/first_sizing.toml` until the sizer exists. Every row of the specification and every cell still to be built is listed in `signoff/pending`, and `doc/` holds the design notes.
+The device tables of `nfet_01v8_lvt` and `pfet_01v8_lvt` at the five corners of the specification, with their mismatch, are built by `make tables` from the kit's models (doc/devices.rst). The sizes come from `specs/first_sizing.toml` until the sizer exists. Every row of the specification and every cell still to be built is listed in `signoff/pending`, and `doc/` holds the design notes.
 
 ## Set-up and use
 
@@ -25,7 +25,10 @@ make check    # installs, runs the tests, builds from source, runs signoff
 
 | target | what it does |
 |---|---|
-| `make test` | the pytest suite alone |
+| `make test` | the pytest suite, after `make tables` |
+| `make tables` | the device tables in build/tables/, rebuilt when their generator or the corners change |
+| `make plots` | the figures of doc/devices.rst, from the tables |
+| `make study-table-accuracy` | table lookups against a second simulation at random points |
 | `make check-guard` | our guard-ring check on the built mixer |
 | `make budgets` | CPU time of DRC, LVS and extraction, one `signoff run --only` each |
 | `make study-clock-power` | the clock-input power study of doc/design_review.rst |
@@ -41,7 +44,7 @@ The specification lives in `signoff/jerboa_rx.limits.toml`, a locked copy that w
 
 ## Python packages
 
-`make install` makes a virtual environment in build/venv that also sees the system's site packages, and installs jinja2, klayout and pytest into it from PyPI. Of the mission's list, numpy, scipy, pandas and matplotlib are not imported by any module yet, so they are not installed.
+`make install` makes a virtual environment in build/venv that also sees the system's site packages, and installs jinja2, klayout, numpy, matplotlib and pytest into it from PyPI. Of the mission's list, scipy and pandas are not imported by any module yet, so they are not installed.
 
 ## Files
 
