@@ -895,19 +895,54 @@ def accuracy(count=10, seed=5, folder=TABLES, limits=LIMITS, scratch=None):
 
 # command line
 
-def report(folder=TABLES):
-    """The mismatch table as reStructuredText."""
+# the points that doc/devices.rst quotes
+REPORT_VDS = 0.5
+REPORT_SWITCH = {"source": 0.55, "length": 0.15, "gates": (1.1, 1.5)}
+
+
+def rst_table(header, rows):
+    """A reStructuredText simple table."""
+    rows = [[str(cell) for cell in row] for row in [header, *rows]]
+    widths = [max(len(row[column]) for row in rows) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(rows[0], widths)).rstrip(), rule]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows[1:]]
+    return "\n".join([*lines, rule]) + "\n"
+
+
+def report(folder=TABLES, limits=LIMITS):
+    """Thresholds, switch resistance and mismatch, as reStructuredText tables."""
+    listed = corners(limits)
+    tables = {corner.name: load(corner.name, folder) for corner in listed}
+    parts = [f"Threshold in V at |Vds| = {REPORT_VDS} V and Vsb = 0, where |Vgs| = Vth:\n"]
+    rows = []
+    for device in DEVICES.values():
+        for length in device.lengths:
+            cells = []
+            for corner in listed:
+                table = tables[corner.name]
+                # BSIM4's threshold moves little with Vgs; take it where the gate sits at it
+                gate = table.lookup(device.name, "vth", length, 0.5, REPORT_VDS)
+                cells.append(f"{table.lookup(device.name, 'vth', length, gate, REPORT_VDS):.3f}")
+            rows.append([device.name, f"{length:g}", *cells])
+    parts.append(rst_table(["device", "L (um)", *tables], rows))
+    switch = REPORT_SWITCH
+    parts.append(f"\nSwitch resistance times width in ohm um, L = {switch['length']} um, source at "
+                 f"{switch['source']} V:\n")
+    rows = [[f"{gate} V", *(f"{table.switch_resistance(gate, switch['source'], switch['length']):.0f}"
+                            for table in tables.values())] for gate in switch["gates"]]
+    parts.append(rst_table(["gate", *tables], rows))
     record = load_mismatch(folder)
-    lines = [".. list-table::", "   :header-rows: 1", "",
-             "   * - device", "     - W/L (um)", "     - area (um2)", "     - sigma Vth (mV)"]
-    lines += [f"     - sigma ID/ID at {vgs} V (%)" for vgs in MISMATCH_VGS]
-    for row in record["rows"]:
-        lines += [f"   * - {row['device']}", f"     - {row['width']:g}/{row['length']:g}", f"     - {row['area']:.3g}",
-                  f"     - {1e3 * row['sigma_vth']:.2f}"]
-        lines += [f"     - {100 * entry['sigma_relative']:.2f}" for entry in row["id"]]
-    lines.append("")
-    lines += [f"A_VT of the {device}: {1e3 * value:.2f} mV um" for device, value in record["avt_v_um"].items()]
-    return "\n".join(lines) + "\n"
+    parts.append(f"\nMismatch at {record['corner']}, {record['rows'][0]['samples']} samples per size, "
+                 f"|Vds| = {record['vds']} V:\n")
+    rows = [[row["device"], f"{row['width']:g}/{row['length']:g}", f"{row['area']:.3g}",
+             f"{1e3 * row['sigma_vth']:.2f}", *(f"{100 * entry['sigma_relative']:.2f}" for entry in row["id"])]
+            for row in record["rows"]]
+    parts.append(rst_table(["device", "W/L (um)", "area (um2)", "sigma Vth (mV)",
+                            *(f"sigma ID/ID at {vgs} V (%)" for vgs in MISMATCH_VGS)], rows))
+    parts.append("\n" + "\n".join(f"A_VT of the {device}: {1e3 * value:.2f} mV um"
+                                   for device, value in record["avt_v_um"].items()) + "\n")
+    return "".join(parts)
 
 
 def main(argv=None):

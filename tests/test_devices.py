@@ -460,8 +460,20 @@ def test_missing_mismatch_table(tmp_path):
 
 def test_report_lists_every_size():
     text = devices.report()
-    assert text.count("   * - nfet") == len(devices.MISMATCH_SIZES["nfet"])
+    rows = [line.split() for line in text.splitlines()]
+    for name, sizes in devices.MISMATCH_SIZES.items():
+        listed = [row[1] for row in rows if len(row) == 6 and row[0] == name]
+        assert listed == [f"{width:g}/{length:g}" for width, length in sizes]
+        lengths = [row[1] for row in rows if len(row) == 7 and row[0] == name]
+        assert lengths == [f"{length:g}" for length in DEVICES[name].lengths]
+    assert [row[0] for row in rows if len(row) == 7 and row[1] == "V"] == ["1.1", "1.5"]
     assert "A_VT of the pfet" in text
+
+
+def test_rst_table_lines_up():
+    text = devices.rst_table(["a", "long header"], [["wide cell", "1"]])
+    assert text.splitlines() == ["=========  ===========", "a          long header", "=========  ===========",
+                                 "wide cell  1", "=========  ==========="]
 
 
 def test_plots(tmp_path):
