@@ -812,7 +812,7 @@ def second_deck(kit, corner, points):
                                 length, WIDTH, FINGERS, junctions())]
     lines += [".control", "set numdgt=12", "op"]
     for index, (device, *_) in enumerate(points):
-        lines += [f"print vd{index}#branch >> dc.txt", f"print {probes(index, device, ('vth',))[0]} >> dc.txt"]
+        lines += [f"print vd{index}#branch >> dc.txt", f"print {' '.join(probes(index, device))} >> dc.txt"]
     for terminal_name in "gdsb":
         lines += [f"alter v{terminal_name}{index} ac=1" for index in range(len(points))]
         lines.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
@@ -829,7 +829,8 @@ def second_simulation(kit, corner, points, folder):
     """Per um of width, the terminal figures of each (device, length, vgs, vds, vsb) point.
 
     This runs each point as a device of its own with .op and four AC analyses, apart
-    from the sweeps and the corrections that make the tables, so it checks both.
+    from the sweeps and the corrections that make the tables, so it checks both. Each
+    point's "reported" entry holds BSIM4's own figures, taken as if R were zero.
     """
     folder = Path(folder)
     where = f"the second simulation at {corner.name}"
@@ -852,10 +853,11 @@ def second_simulation(kit, corner, points, folder):
                 "cgd": read["d"][gate] / omega,
                 "cdb": read["d"][bulk] / omega,
             }
-            threshold = read["dc"][probes(index, device, ("vth",))[0].lower()]
+            raw = {name: read["dc"][probe.lower()] / WIDTH for name, probe in zip(RAW, probes(index, device))}
         except KeyError as missing:
             raise DesignError(f"{where} printed no {missing}") from None
-        found.append({**{name: value / WIDTH for name, value in figures.items()}, "vth": threshold})
+        found.append({**{name: value / WIDTH for name, value in figures.items()}, "vth": raw["vth"] * WIDTH,
+                      "reported": terminal(raw, 0.0)})
     return found
 
 
@@ -879,7 +881,7 @@ def accuracy(count=10, seed=5, folder=TABLES, limits=LIMITS, scratch=None):
 
     with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         measured = dict(pool.map(run, corners(limits)))
-    worst, skipped = {}, 0
+    worst, reported, skipped = {}, {}, 0
     for corner, found in measured.items():
         table = load(corner, folder)
         for (region, (device, length, vgs, vds, vsb)), reference in zip(points, found):
@@ -887,10 +889,13 @@ def accuracy(count=10, seed=5, folder=TABLES, limits=LIMITS, scratch=None):
                 if name in ("gm", "gds", "gmb") and abs(reference[name]) < CONDUCTANCE_FLOOR:
                     skipped += 1
                     continue
-                error = table.lookup(device.name, name, length, vgs, vds, vsb) / reference[name] - 1
                 key = (device.name, name, region)
+                error = table.lookup(device.name, name, length, vgs, vds, vsb) / reference[name] - 1
                 worst[key] = max(worst.get(key, 0.0), abs(error))
-    return worst, skipped
+                if name in reference["reported"]:
+                    error = reference["reported"][name] / reference[name] - 1
+                    reported[key] = max(reported.get(key, 0.0), abs(error))
+    return worst, reported, skipped
 
 
 # command line
@@ -936,10 +941,13 @@ def report(folder=TABLES, limits=LIMITS):
     parts.append(f"\nMismatch at {record['corner']}, {record['rows'][0]['samples']} samples per size, "
                  f"|Vds| = {record['vds']} V:\n")
     rows = [[row["device"], f"{row['width']:g}/{row['length']:g}", f"{row['area']:.3g}",
-             f"{1e3 * row['sigma_vth']:.2f}", *(f"{100 * entry['sigma_relative']:.2f}" for entry in row["id"])]
+             f"{1e3 * row['sigma_vth']:.2f}", *(f"{100 * entry['sigma_relative']:.2f}" for entry in row["id"]),
+             *(f"{entry['sigma_relative'] / (entry['gm_id'] * row['sigma_vth']):.2f}" for entry in row["id"])]
             for row in record["rows"]]
     parts.append(rst_table(["device", "W/L (um)", "area (um2)", "sigma Vth (mV)",
-                            *(f"sigma ID/ID at {vgs} V (%)" for vgs in MISMATCH_VGS)], rows))
+                            *(f"sigma ID/ID at {vgs} V (%)" for vgs in MISMATCH_VGS),
+                            *(f"ratio at {vgs} V" for vgs in MISMATCH_VGS)], rows))
+    parts.append("\nThe ratio is sigma ID/ID over gm/ID times sigma Vth, with BSIM4's own gm.\n")
     parts.append("\n" + "\n".join(f"A_VT of the {device}: {1e3 * value:.2f} mV um"
                                    for device, value in record["avt_v_um"].items()) + "\n")
     return "".join(parts)
@@ -968,15 +976,16 @@ def main(argv=None):
         elif options.command == "report":
             print(report(Path(options.tables)), end="")
         else:
-            worst, skipped = accuracy(options.count, options.seed, Path(options.tables))
-            print(f"worst error in % over every corner, {options.count} points per device and region, "
-                  f"seed {options.seed}; {skipped} conductances under {CONDUCTANCE_FLOOR:g} S/um left out")
-            for device in DEVICES:
-                print(f"{device:6s} {'figure':7s}" + "".join(f"{region:>10s}" for region in REGIONS))
-                for name in FIGURES:
-                    cells = [f"{100 * worst[key]:10.3f}" if key in worst else f"{'-':>10s}"
-                             for key in ((device, name, region) for region in REGIONS)]
-                    print(f"{'':6s} {name:7s}" + "".join(cells))
+            worst, reported, skipped = accuracy(options.count, options.seed, Path(options.tables))
+            print(f"{options.count} points per device and region at every corner, seed {options.seed}; "
+                  f"{skipped} conductances under {CONDUCTANCE_FLOOR:g} S/um left out")
+            for title, errors in (("table lookups", worst), ("BSIM4's own figures", reported)):
+                print(f"\nlargest error in % of {title} against the second simulation")
+                rows = [[device, name, *(f"{100 * errors[(device, name, region)]:.3f}"
+                                         if (device, name, region) in errors else "-" for region in REGIONS)]
+                        for device in DEVICES for name in FIGURES
+                        if any((device, name, region) in errors for region in REGIONS)]
+                print(rst_table(["device", "figure", *REGIONS], rows), end="")
 
     return command(work)
 

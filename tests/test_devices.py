@@ -82,12 +82,22 @@ def test_series_resistance_is_the_kits(tables):
 
 
 def test_accuracy_study_runs(tmp_path):
-    worst, skipped = devices.accuracy(count=1, seed=7, scratch=tmp_path)
+    worst, reported, skipped = devices.accuracy(count=1, seed=7, scratch=tmp_path)
     assert skipped >= 0
     for device in DEVICES:
         for region in devices.REGIONS:
             for name in ("id", "cgg", "vth"):
                 assert worst[(device, name, region)] < 0.02, (device, name, region)
+    assert set(reported) <= set(worst)
+    assert ("nfet", "vth", "weak") not in reported
+
+
+def test_bsim4_figures_differ_from_the_terminal_ones(measured):
+    # the reason the tables hold terminal figures, at the two strong-inversion points
+    (device, *_), found = measured["tt"][1]
+    assert device.name == "nfet" and found["reported"]["gds"] > 1.04 * found["gds"]
+    (device, *_), found = measured["ff_hot"][3]
+    assert device.name == "pfet" and found["reported"]["cgd"] < 0.85 * found["cgd"]
 
 
 # hand calculations
@@ -462,7 +472,7 @@ def test_report_lists_every_size():
     text = devices.report()
     rows = [line.split() for line in text.splitlines()]
     for name, sizes in devices.MISMATCH_SIZES.items():
-        listed = [row[1] for row in rows if len(row) == 6 and row[0] == name]
+        listed = [row[1] for row in rows if len(row) == 8 and row[0] == name]
         assert listed == [f"{width:g}/{length:g}" for width, length in sizes]
         lengths = [row[1] for row in rows if len(row) == 7 and row[0] == name]
         assert lengths == [f"{length:g}" for length in DEVICES[name].lengths]
