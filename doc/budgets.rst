@@ -41,6 +41,30 @@ each for DRC, LVS and extraction, and ``.ci/run`` calls it after
 The three checks take 0.4 CPU minutes against the plan's 12 CPU minutes for
 the layout checks of every cell.
 
+Device tables
+-------------
+
+``make tables`` prints the wall time of the build and the CPU time of its
+ngspice runs, and ``make check`` builds the tables before the tests. The plan
+allows 3 minutes for the five corners. The figures below come from the
+``.ci/run`` logs of clean clones of commit e538b4f.
+
+.. list-table:: Device tables, five corners and the mismatch runs
+   :header-rows: 1
+
+   * - run
+     - wall (s)
+     - ngspice CPU (s)
+   * - ``.ci/run``, 8 cores
+     - 41.4
+     - 172.0
+   * - ``taskset -c 0,1 bash .ci/run``
+     - 105.1
+     - 177.4
+
+The build is 31 ngspice runs, three for each corner and sixteen for the
+mismatch table, shared among the cores.
+
 Whole runs
 ----------
 
@@ -56,9 +80,16 @@ Whole runs
    * - ``taskset -c 0,1 bash .ci/run``, clean clone of 8465fa5
      - 1 min 30 s
      - 55 min
+   * - ``.ci/run``, 8 cores, clean clone of e538b4f
+     - 2 min 52 s
+     - 25 min
+   * - ``taskset -c 0,1 bash .ci/run``, clean clone of e538b4f
+     - 4 min 2 s
+     - 55 min
 
-The pytest suite takes about 36 s of this, most of it in the extraction and
-the ngspice runs of tests/test_capacitance.py.
+At e538b4f the pytest suite took 69 s on 8 cores and 80 s on two.
+tests/test_devices.py alone took 24 s on 8 cores in the working tree of that
+commit, most of it in its second simulations and the repeated mismatch run.
 
 ``make study-mixer-sweep`` is not part of CI. It took 67 s of wall time and
 2.8 CPU minutes for its nine sizings on 8 cores.

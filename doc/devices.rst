@@ -114,10 +114,11 @@ The kit's subcircuits put a diffusion resistance rsh nrs in series with the
 source and with the drain. For the table device that is 6.46 ohm on each side
 of the nfet and 21.86 ohm on each side of the pfet, or 64.6 and 218.6 ohm um.
 ngspice reports gm, gds, gmbs and the capacitances of the device inside these
-resistances, while a circuit sees them from outside. In strong inversion the
-difference is several per cent: at Vgs = 0.95 V and Vds = 0 the reported gds
-of a 0.15 um nfet is 6% above its terminal conductance, and at ff_hot the
-reported Cgd of a 0.35 um pfet in saturation is 20% below the terminal one.
+resistances, while a circuit sees them from outside. Below threshold the two
+agree, but above it the reported figures are wrong by several per cent, and in
+places by much more. The second table of the accuracy study under Checks shows
+how far: up to 17% for the nfet's gm and gds in triode and 35% for the pfet's
+Cgd in strong inversion.
 
 The tables therefore hold terminal figures. Each sweep deck first runs an AC
 analysis in strong inversion, and the ratio of the reported gm to the AC
@@ -184,8 +185,8 @@ has just built.
      - 15%
 
 ``make study-table-accuracy`` compares lookups with the second simulation at
-random points, 20 per device and region at every corner (seed 5). The table
-below is its output at commit f3e6537, the largest error over the five
+random points, 20 per device and region at every corner (seed 5). The tables
+below are its output at commit e538b4f, the largest error over the five
 corners in per cent. Weak inversion has Vgs from 0.05 to 0.4 V, moderate 0.4
 to 0.8 V and strong 0.8 to 1.8 V, all with Vds above 50 mV; triode has Vgs
 from 0.3 to 1.8 V and Vds from 1 to 50 mV.
@@ -213,8 +214,32 @@ pfet    cdb     0.126  0.024     0.039   0.047
 pfet    vth     0.002  0.002     0.002   0.004
 ======  ======  =====  ========  ======  ======
 
-The 5.9% on the pfet's Cgs comes from a point in weak inversion at Vds = 1.6 mV
-where Cgs is -0.007 fF/um, a small difference of two larger terms. The study
+The study also holds BSIM4's own figures against the same second simulation,
+taken as if the series resistance were zero:
+
+======  ======  =====  ========  ======  ======
+device  figure  weak   moderate  strong  triode
+======  ======  =====  ========  ======  ======
+nfet    gm      0.006  2.507     5.592   17.297
+nfet    gds     0.917  2.507     5.592   17.297
+nfet    gmb     0.974  2.507     5.592   17.297
+nfet    cgg     0.002  0.982     1.916   0.039
+nfet    cgs     0.004  1.686     3.085   0.362
+nfet    cgd     0.000  0.444     1.611   0.332
+nfet    cdb     0.000  0.274     0.674   6.858
+pfet    gm      0.559  2.022     8.695   5.432
+pfet    gds     0.735  2.022     8.695   5.432
+pfet    gmb     0.985  2.022     8.695   5.432
+pfet    cgg     0.295  1.392     2.363   0.037
+pfet    cgs     0.499  1.857     4.240   10.026
+pfet    cgd     2.459  11.290    34.892  0.562
+pfet    cdb     0.086  0.449     2.480   2.472
+======  ======  =====  ========  ======  ======
+
+The 5.9% on the pfet's Cgs comes from a point at tt with L = 0.5 um,
+|Vgs| = 0.3018 V, |Vds| = 1.6 mV and Vsb = 0.3919 V. A second simulation of
+that point alone gives Cgs = -0.0069 fF/um there, a small difference of the
+overlap and the intrinsic term, and the table reads -0.0073 fF/um. The study
 leaves out 197 conductances under 1e-11 S/um. Below that level the AC runs see
 ngspice's gmin of 1e-12 S across each junction of the 10 um device, which the
 operating-point values leave out.
@@ -223,8 +248,7 @@ Thresholds and switch resistance
 --------------------------------
 
 The two tables below are the output of ``python -m jerboa.devices report`` on
-the tables that ``.ci/run`` built on a clean clone of commit f3e6537 under
-``taskset -c 0,1``. The threshold is BSIM4's, at |Vds| = 0.5 V and Vsb = 0.
+the tables of commit e538b4f. The threshold is BSIM4's, at |Vds| = 0.5 V and Vsb = 0.
 
 ======  ======  =====  =======  ======  =======  ======
 device  L (um)  tt     ss_cold  ff_hot  sf_cold  fs_hot
@@ -262,42 +286,43 @@ and |Vgs| of 0.55 V and 0.8 V, which gives each sigma within about 5% (one
 standard error). The figures below come from the same report as the tables
 above.
 
-======  ========  ==========  ==============  =========================  ========================
-device  W/L (um)  area (um2)  sigma Vth (mV)  sigma ID/ID at 0.55 V (%)  sigma ID/ID at 0.8 V (%)
-======  ========  ==========  ==============  =========================  ========================
-nfet    1/0.15    0.15        14.67           31.54                      13.39
-nfet    2/0.15    0.3         9.76            20.51                      8.12
-nfet    5/0.15    0.75        5.79            12.40                      4.54
-nfet    5/0.5     2.5         3.39            6.39                       2.14
-nfet    10/0.5    5           2.41            4.55                       1.52
-nfet    20/0.5    10          1.64            3.13                       1.04
-nfet    20/1      20          1.35            2.23                       0.79
-nfet    40/1      40          0.83            1.37                       0.49
-pfet    1/0.35    0.35        18.80           9.58                       4.64
-pfet    2/0.35    0.7         13.56           7.10                       3.42
-pfet    5/0.35    1.75        8.21            4.96                       2.32
-pfet    5/0.5     2.5         7.28            6.31                       2.74
-pfet    10/0.5    5           5.19            4.49                       1.95
-pfet    20/0.5    10          3.41            2.96                       1.28
-pfet    20/1      20          2.23            2.37                       0.98
-pfet    40/1      40          1.88            1.99                       0.83
-======  ========  ==========  ==============  =========================  ========================
+======  ========  ==========  ==============  =========================  ========================  ===============  ==============
+device  W/L (um)  area (um2)  sigma Vth (mV)  sigma ID/ID at 0.55 V (%)  sigma ID/ID at 0.8 V (%)  ratio at 0.55 V  ratio at 0.8 V
+======  ========  ==========  ==============  =========================  ========================  ===============  ==============
+nfet    1/0.15    0.15        14.67           31.54                      13.39                     0.97             0.93
+nfet    2/0.15    0.3         9.76            20.51                      8.12                      0.96             0.92
+nfet    5/0.15    0.75        5.79            12.40                      4.54                      0.97             0.93
+nfet    5/0.5     2.5         3.39            6.39                       2.14                      0.98             0.99
+nfet    10/0.5    5           2.41            4.55                       1.52                      0.99             0.99
+nfet    20/0.5    10          1.64            3.13                       1.04                      0.99             0.99
+nfet    20/1      20          1.35            2.23                       0.79                      0.99             1.01
+nfet    40/1      40          0.83            1.37                       0.49                      0.99             1.01
+pfet    1/0.35    0.35        18.80           9.58                       4.64                      0.77             0.65
+pfet    2/0.35    0.7         13.56           7.10                       3.42                      0.78             0.66
+pfet    5/0.35    1.75        8.21            4.96                       2.32                      0.81             0.70
+pfet    5/0.5     2.5         7.28            6.31                       2.74                      0.86             0.75
+pfet    10/0.5    5           5.19            4.49                       1.95                      0.86             0.75
+pfet    20/0.5    10          3.41            2.96                       1.28                      0.86             0.75
+pfet    20/1      20          2.23            2.37                       0.98                      0.87             0.76
+pfet    40/1      40          1.88            1.99                       0.83                      0.87             0.76
+======  ========  ==========  ==============  =========================  ========================  ===============  ==============
+
+The ratio is sigma ID/ID over gm/ID times sigma Vth, with BSIM4's own gm.
 
 A_VT is 5.50 mV um for the nfet and 11.18 mV um for the pfet, against 5.456 and
 10.89 mV um in the kit's models_global.spice.
 
-For the nfet, sigma ID/ID is 0.92 to 1.01 times gm/ID times sigma Vth at both
-biases. For the pfet it is only 0.65 to 0.87 times that product, because both
-biases lie above its threshold, where a threshold shift also moves BSIM4's
+For the nfet the ratio lies between 0.92 and 1.01 at both biases. For the pfet
+it is only 0.65 to 0.87, because both biases lie above its threshold, where a threshold shift also moves BSIM4's
 mobility term. The LO sizer should take a pfet's current spread from this
 table, not from gm/ID times sigma Vth.
 
 Plots
 -----
 
-``make plots`` draws these figures from the tables; the committed ones were
-drawn from the tables of commit f3e6537 and are byte for byte the same as
-those that ``make plots`` draws from the tables of the CI run named above.
+``make plots`` draws these figures from the tables. The committed ones are byte
+for byte those that ``make plots`` draws from the tables that ``.ci/run`` built
+on a clean clone of commit f3e6537, whose table code is that of e538b4f.
 
 .. image:: devices/gm_id.png
    :alt: gm/ID against ID/W for both devices at L = 0.5 um, every corner
@@ -318,8 +343,8 @@ Facts for the design
 --------------------
 
 - The kit's sf section makes the nfet faster than tt (Vth 27 mV lower, mobility
-  5% higher) and the pfet slower (Vth 149 mV higher, mobility 10% lower), and
-  fs does the reverse, although the library's own header calls sf "Slow N/Fast
+  5% higher) and the pfet slower (|Vth| 149 mV higher, mobility 10% lower), as
+  its parameters_fet_sf.spice sets them, and fs does the reverse, although the library's own header calls sf "Slow N/Fast
   P". The specification names corners by the kit's sections, so sf_cold is a
   cold corner with a fast nfet and a slow pfet, and fs_hot a hot one with a
   slow nfet and a fast pfet. The tables follow the kit.
