@@ -26,7 +26,8 @@ views: install
 TABLES := build/tables/.built
 tables: $(TABLES)
 
-$(TABLES): $(VENV)/.installed jerboa/devices.py jerboa/spice.py jerboa/pdk.py signoff/jerboa_rx.limits.toml
+$(TABLES): $(VENV)/.installed jerboa/devices.py jerboa/spice.py jerboa/pdk.py jerboa/layout/mosfet.py \
+    signoff/jerboa_rx.limits.toml
 	$(RUN) -m jerboa.devices build --out build/tables
 	touch $@
 

@@ -50,5 +50,6 @@ def main(argv=None):
 
     return command(work)
 
+
 if __name__ == "__main__":
     sys.exit(main())

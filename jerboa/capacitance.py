@@ -89,11 +89,8 @@ def deck(netlist, cell, ports, node, bias, library, frequency):
     return "\n".join(lines) + "\n"
 
 
-def read_admittance(run, output, where):
-    """Conductance and susceptance in S from the run's result file, after checking ngspice's output."""
-    for line in output.splitlines():
-        if re.search(r"\berror\b", line, re.I):
-            raise DesignError(f"ngspice reported an error on {where}: {line.strip()}")
+def read_admittance(run, where):
+    """Conductance and susceptance in S from the run's result file."""
     result = run / "result.txt"
     if not result.is_file():
         raise DesignError(f"ngspice wrote no result for {where}")
@@ -138,8 +135,9 @@ def measure(netlist, node, bias=None, cell=None, kit=None, frequency=FREQUENCY, 
 
     with tempfile.TemporaryDirectory(prefix="jerboa-capacitance-") as scratch:
         run = Path(scratch)
-        output = spice.run(deck(path.resolve(), cell, ports, node, bias, library, frequency), run, where, timeout)
-        conductance, susceptance = read_admittance(run, output, where)
+        # spice.run fails on any error that ngspice reports
+        spice.run(deck(path.resolve(), cell, ports, node, bias, library, frequency), run, where, timeout)
+        conductance, susceptance = read_admittance(run, where)
 
     phase = math.degrees(math.atan2(susceptance, conductance))
     if abs(phase - 90.0) > PHASE_LIMIT:

@@ -344,7 +344,11 @@ def series_resistance(folder, device, where):
             raise DesignError(f"the calibration of {where} printed no {missing}") from None
         if not (gm > 0 and measured > 0):
             raise DesignError(f"the calibration of {where} found no transconductance at length {device.lengths[index]}")
-        found.append(max(gm / measured - 1, 0.0) / (gm + gmbs + 2 * gds) * WIDTH)
+        # a terminal gm above BSIM4's own would mean a negative resistance
+        if measured > gm * (1 + 1e-6):
+            raise DesignError(f"the calibration of {where} finds a terminal gm above BSIM4's at length "
+                              f"{device.lengths[index]}: {measured:.6g} S against {gm:.6g} S")
+        found.append((gm / measured - 1) / (gm + gmbs + 2 * gds) * WIDTH)
     # the resistance follows the width and the fingers, which every length shares
     if max(found) - min(found) > 0.02 * max(found) + 0.01:
         raise DesignError(f"the series resistance of {where} differs between lengths: "
@@ -695,10 +699,13 @@ class Tables:
                 self.arrays = {name: data[name] for name in data.files}
         except (OSError, ValueError, json.JSONDecodeError, EOFError) as error:
             raise DesignError(f"device table {path} cannot be read: {error}") from None
-        if self.record.get("corner", {}).get("name") != corner:
+        try:
+            made_for = self.record["corner"]
+            name, self.temp, self.vdd = made_for["name"], float(made_for["temp"]), float(made_for["vdd"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise DesignError(f"{record} does not name its corner, temperature and supply: {error!r}") from None
+        if name != corner:
             raise DesignError(f"{record} was made for another corner")
-        self.temp = self.record["corner"]["temp"]
-        self.vdd = self.record["corner"]["vdd"]
         self.check(path)
 
     def check(self, path):

@@ -310,6 +310,15 @@ def test_table_with_a_damaged_array(tmp_path):
         devices.Tables("tt", tmp_path)
 
 
+@pytest.mark.parametrize("record", ['{"corner": {"name": "tt", "vdd": 1.0}}', '["tt"]',
+                                    '{"corner": {"name": "tt", "temp": "warm", "vdd": 1.0}}'])
+def test_record_without_its_corner(tmp_path, record):
+    copy_tables(tmp_path)
+    (tmp_path / "tt.json").write_text(record)
+    with pytest.raises(DesignError, match="does not name its corner"):
+        devices.Tables("tt", tmp_path)
+
+
 def test_table_of_another_corner(tmp_path):
     copy_tables(tmp_path)
     for suffix in ("npz", "json"):
