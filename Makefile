@@ -8,7 +8,7 @@ CELL := jerboa_mixer
 
 SHELL := bash
 
-.PHONY: all install views tables plots test check check-guard budgets study-clock-power study-mixer-sweep study-table-accuracy clean
+.PHONY: all install views tables plots model-example test check check-guard budgets study-clock-power study-mixer-sweep study-table-accuracy clean
 
 all: views
 
@@ -33,6 +33,10 @@ $(TABLES): $(VENV)/.installed jerboa/devices.py jerboa/spice.py jerboa/pdk.py je
 
 plots: tables
 	$(RUN) -m jerboa.plots --tables build/tables --out doc/devices
+
+# the worked example of doc/model.rst
+model-example: tables
+	$(RUN) -m jerboa.model example --out doc/model_example.rst
 
 test: install tables
 	$(RUN) -m pytest -q

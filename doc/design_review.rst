@@ -52,7 +52,10 @@ Review of the plan
      - serious
      - Divider output buffers, and a sizer that holds the path delay sigma to
        5 ps from the mismatch tables.
-     - planned in items 5 and 12
+     - The model's delay sigma of inverter chains against 40 Monte Carlo
+       samples (tests/test_model_lo.py). A minimum inverter pair measured 5.3
+       and 7.1 ps per edge there, not 22 ps. The LO sizer and the iq bench are
+       planned in items 5 and 12.
    * - 5
      - The res_xhigh_po of the constant-gm reference raises the TIA current
        1.48 times at ff_hot, which takes 30 uA at tt to about 427 uW in all.
@@ -65,13 +68,23 @@ Review of the plan
        16.8 dB of gain at tt, short of the 20 dB row.
      - serious
      - RF from the device tables, with a default of 8 to 12 kohm.
-     - planned in items 4 and 14
+     - The R_BB and gain formulas against ngspice .ac of a TIA half of kit
+       devices at five corners, within 1.2% and 2.0%
+       (tests/test_model_tia.py, test_input_resistance_and_gain_against_the_model).
+       At 22 uA the model gives Gm = 0.66 mS and R_BB = 1.74 kohm at tt
+       (``make model-example``). The sizer's RF and the model bench are
+       planned in items 4 and 14.
    * - 7
      - RF = R0 (1 + code) with R0 near 1 kohm puts code 0 on the TIA's gain
        null, where a 5% error in Gm moves the gain by 3 dB.
      - serious
      - RF = RF_min + code R_step with Gm RF_min at least 3 at every corner.
-     - planned in items 4 and 14
+     - The null in model and ngspice at five corners, and the gain's
+       sensitivity to Gm at Gm RF = 3 and 1.2 (tests/test_model_tia.py,
+       test_finding_7_gain_changes_sign_between_half_and_twice_one_over_gm and
+       test_finding_7_five_percent_of_gm_moves_the_gain_under_1_db_at_gm_rf_3).
+       The sizer's test of Gm RF_min and the model bench per code are planned
+       in items 4 and 14.
    * - 8
      - lo_gap is measured on inner nets, which a bench cannot probe under a
        layout fault, so the overlap fault cannot be caught.

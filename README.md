@@ -10,7 +10,7 @@ The package `jerboa` reads a design file, writes SPICE netlists from jinja2 temp
 |---|---|---|
 | `jerboa_mixer` | four nfet_01v8_lvt switches on one rf node, a 15 pF MIM capacitor on each baseband node, the rf MIM units and a substrate guard ring | clean in DRC and LVS, extracted with RC |
 
-The device tables of `nfet_01v8_lvt` and `pfet_01v8_lvt` at the five corners of the specification, with their mismatch, are built by `make tables` from the kit's models (doc/devices.rst). The sizes come from `specs/first_sizing.toml` until the sizer exists. Every row of the specification and every cell still to be built is listed in `signoff/pending`, and `doc/` holds the design notes.
+The device tables of `nfet_01v8_lvt` and `pfet_01v8_lvt` at the five corners of the specification, with their mismatch, are built by `make tables` from the kit's models (doc/devices.rst). The equation model `jerboa.model` predicts input impedance, gain, noise figure and LO power from them, and each of its formulas is checked against a second computation or an ngspice run (doc/model.rst). The sizes come from `specs/first_sizing.toml` until the sizer exists. Every row of the specification and every cell still to be built is listed in `signoff/pending`, and `doc/` holds the design notes.
 
 ## Set-up and use
 
@@ -29,6 +29,7 @@ make check    # installs, runs the tests, builds from source, runs signoff
 | `make tables` | the device tables in build/tables/, rebuilt when their generator or the corners change |
 | `make plots` | the figures of doc/devices.rst, from the tables |
 | `make study-table-accuracy` | table lookups against a second simulation at random points |
+| `make model-example` | the worked example of doc/model.rst, from the model and the tables |
 | `make check-guard` | our guard-ring check on the built mixer |
 | `make budgets` | CPU time of DRC, LVS and extraction, one `signoff run --only` each |
 | `make study-clock-power` | the clock-input power study of doc/design_review.rst |
