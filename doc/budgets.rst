@@ -86,8 +86,13 @@ Whole runs
    * - ``taskset -c 0,1 bash .ci/run``, clean clone of e538b4f
      - 4 min 2 s
      - 55 min
+   * - ``.ci/run``, 8 cores, clean clone of 36e7948
+     - 2 min 56 s
+     - 25 min
 
-At e538b4f the pytest suite took 69 s on 8 cores and 80 s on two.
+At e538b4f the pytest suite took 69 s on 8 cores and 80 s on two. At 36e7948,
+with the equation model's tests and their ngspice benches, it took 86 s on 8
+cores.
 tests/test_devices.py alone took 24 s on 8 cores in the working tree of that
 commit, most of it in its second simulations and the repeated mismatch run.
 

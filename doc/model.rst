@@ -92,9 +92,10 @@ With the source's Thevenin impedance at each rf frequency on the diagonal,
 one linear solve gives the rf currents, and from them Zin, S11 and node 0's
 IF voltage. Driving the source at each harmonic instead gives the gain of a
 tone there, which is how the source's noise folds. We keep 100 groups of M
-harmonics, up to the 401st, which is within 0.2% of 400 groups. With Cbb large the solution is the closed form with every
-harmonic, which a test checks. The solved network assumes ideal switches
-with exact 1/M windows, and it gives no noise.
+harmonics, up to the 401st, which is within 0.2% of 400 groups. With Cbb
+large the solution is the closed form with every harmonic, which a test
+checks. The solved network assumes ideal switches with exact 1/M windows, and
+it gives no noise figure.
 
 Baseband TIA
 ~~~~~~~~~~~~
@@ -151,14 +152,14 @@ This is the N of Blocker Tolerant Software Defined Receivers, tutorial
 slides, "Mixer-First Receivers", and with a resistive source and a noiseless
 TIA the noise factor is N (1 + Rsw/Rs).
 
-The model generalises this to the L-match with the closed form's branches. Behind the switch each harmonic n
-is a branch of impedance n^2 Z_BACK(n w0), driven by n times the open-circuit
-voltage that a noise source produces at the rf node at that harmonic. The
-fundamental is the branch n = 1. Source, Lin loss and switch noise are added in
-power over the branches, and their ratio to the source's noise in the
-fundamental branch is the mixer's part of the DSB noise factor. The switch
-noise is one series source of 4kT Rsw at the rf node, since exactly one switch
-conducts at a time.
+The model generalises this to the L-match with the closed form's branches.
+Behind the switch each harmonic n is a branch of impedance n^2 Z_BACK(n w0),
+driven by n times the open-circuit voltage that a noise source produces at the
+rf node at that harmonic. The fundamental is the branch n = 1. Source, Lin
+loss and switch noise are added in power over the branches, and their ratio to
+the source's noise in the fundamental branch is the mixer's part of the DSB
+noise factor. The switch noise is one series source of 4kT Rsw at the rf node,
+since exactly one switch conducts at a time.
 
 The TIA's noise is referred to an open-circuit voltage in series with the
 baseband source impedance Z_e, which is Z_BACK || Z_SH over gamma in parallel
@@ -201,10 +202,9 @@ swing^2 duty (1 - duty) / Rb.
 Delay and delay mismatch of an inverter chain
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A closed-form delay of C VDD / 2I misses a chain by tens of percent in
-alternating directions, because the input slope, the short-circuit current and
-the next stage's Miller charge all matter at 1.0 V. ``InverterChain``
-therefore steps every node of the chain in time together. At each step both
+A closed-form delay of C VDD / 2I leaves out the input slope, the
+short-circuit current and the next stage's Miller charge, which all matter at
+1.0 V. ``InverterChain`` therefore steps every node of the chain in time together. At each step both
 devices' drain currents come from the tables at the node's and its input's
 voltages, and the drain, gate-drain and next-stage gate capacitances from the
 tables at their terminal voltages, so each node's slope comes from a
@@ -215,17 +215,17 @@ output's for either output edge.
 ``delay_sigma`` perturbs each device's threshold by 5 mV in turn and takes the
 slope of the chain's delay. Each slope times the device's sigma_vth from the
 mismatch table, added in power over every device, is the chain's sigma. The
-kit draws one independent offset per device. In the lvt pfet a threshold offset
-also moves the mobility term, so its current moves by less than gm/ID times the
-offset. The share comes from
-the mismatch table's own ratio of sigma ID/ID to gm/ID sigma Vth (Device tables,
-"Mismatch"), taken linear in |Vgs| between its two gate biases.
+kit draws one independent offset per device. In the lvt pfet a threshold
+offset also moves the mobility term, so its current moves by less than gm/ID
+times the offset. The share comes from the mismatch table's own ratio of sigma
+ID/ID to gm/ID sigma Vth (Device tables, "Mismatch"), taken linear in |Vgs|
+between its two gate biases.
 
 Accuracy against ngspice
 ------------------------
 
-Each figure below comes from the test named with it, run on this commit with
-``build/venv/bin/python -m pytest -q`` on that file. Errors are the model's
+Each figure below comes from the benches of the test file named with it, run
+on this commit. Errors are the model's
 over the simulation's, less one.
 
 Mixer with ideal switches
