@@ -44,17 +44,15 @@ test: install tables
 check-guard: views
 	$(RUN) -m jerboa.checks guard build/gds/$(CELL).gds $(CELL)
 
+# bash's time of the whole run goes to a file, so that signoff's verdict stays the last line
 check: test views
-	signoff run signoff/jerboa_rx.toml
+	@echo 'signoff run signoff/jerboa_rx.toml'
+	@TIMEFORMAT='signoff run: %U s user, %S s system, %R s wall'; \
+	    { time signoff run signoff/jerboa_rx.toml 2>&3; } 3>&2 2> build/signoff_time.txt
 
-# CPU time of each layout check, for doc/budgets.rst
-budgets: views
-	@for part in drc lvs pex; do \
-	    TIMEFORMAT="budget $$part: %U s user, %S s system, %R s wall"; \
-	    time signoff run signoff/jerboa_rx.toml --only $$part > build/budget_$$part.log 2>&1 \
-	        || { tail -n 5 build/budget_$$part.log; exit 1; }; \
-	    tail -n 1 build/budget_$$part.log; \
-	done
+# the whole run's seconds per check and its CPU time, for doc/budgets.rst
+budgets: install
+	$(RUN) -m jerboa.budgets
 
 # second review of the plan, case 1
 study-clock-power:

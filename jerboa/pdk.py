@@ -145,14 +145,11 @@ class Kit:
         # the _mm sections add each device's own threshold offset
         return f".lib {self.models} {process}{'_mm' if mismatch else ''}"
 
-    def parameter(self, name, corner="nom"):
-        """Nominal value of a .param in the kit's capacitor parameter file."""
-        path = self.tech / "combined" / "continuous" / f"parameters_cap_{corner}.spice"
-        text = path.read_text()
-        match = re.search(rf"^\.param\s+{re.escape(name)}\s*=\s*\{{\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)", text, re.M)
-        if not match:
-            raise DesignError(f"parameter {name} not found in {path}")
-        return float(match.group(1))
+    def nominal(self, name):
+        """A .param of the kit's typical library, read once per kit."""
+        if not hasattr(self, "typical"):
+            self.typical = model_parameters(self)
+        return self.typical[name]
 
     def mim_density(self):
         """Area density in fF/um2 and the dimension growth dw in um of cap_mim_m3_1.
@@ -160,8 +157,8 @@ class Kit:
         The kit's model is C = ca (w + dw) (l + dw).
         """
         # the model takes w and l in um, so sw_cap_mim_ca is in F/um2
-        ca = self.parameter("sw_cap_mim_ca") * 1e15
-        dw = self.parameter("sw_cap_mim_dw") * 1e6
+        ca = self.nominal("sw_cap_mim_ca") * 1e15
+        dw = self.nominal("sw_cap_mim_dw") * 1e6
         return ca, dw
 
     def mim_capacitance(self, w, l):

@@ -81,14 +81,13 @@ def test_command_reports_error(tmp_path, capsys):
 
 
 def test_finger_width_limit(tmp_path):
-    text = FIRST.read_text()
     # 8 fingers of 1.04 um is the narrowest drawable, 1.035 um is just past it
     good = tmp_path / "good.toml"
-    good.write_text(text.replace("switch_width = 40.0", "switch_width = 8.32"))
+    design.resize(FIRST, {"switch_width": 8.32}, good)
     build(good, tmp_path / "good")
-    for width, message in (("8.28", "under 1.04 um"), ("3.32", "under 0.42 um, which the kit does not model")):
+    for width, message in ((8.28, "under 1.04 um"), (3.32, "under 0.42 um, which the kit does not model")):
         bad = tmp_path / "bad.toml"
-        bad.write_text(text.replace("switch_width = 40.0", f"switch_width = {width}"))
+        design.resize(FIRST, {"switch_width": width}, bad)
         with pytest.raises(DesignError, match=message):
             build(bad, tmp_path / "bad")
         assert leftovers(tmp_path / "bad") == []
@@ -96,6 +95,44 @@ def test_finger_width_limit(tmp_path):
 
 def test_length_limit(tmp_path):
     bad = tmp_path / "bad.toml"
-    bad.write_text(FIRST.read_text().replace("switch_length = 0.15", "switch_length = 0.145"))
+    design.resize(FIRST, {"switch_length": 0.145}, bad)
     with pytest.raises(DesignError, match="under the kit's minimum"):
         build(bad, tmp_path / "out")
+
+
+# resized copies
+
+def test_resize_keeps_comments_and_other_sizes(tmp_path):
+    sizes = design.resize(FIRST, {"switch_width": 20, "switch_fingers": 4}, tmp_path / "copy.toml")
+    original = design.load(FIRST)["mixer"]
+    assert sizes["mixer"] == {**original, "switch_width": 20.0, "switch_fingers": 4}
+    copied = (tmp_path / "copy.toml").read_text().splitlines()
+    assert copied[:3] == FIRST.read_text().splitlines()[:3]
+    assert "switch_width = 20.0        # um, per switch" in copied
+
+
+def test_resize_of_an_unknown_size(tmp_path):
+    with pytest.raises(DesignError, match="no size 'switch_area'"):
+        design.resize(FIRST, {"switch_area": 4.0}, tmp_path / "copy.toml")
+    assert not (tmp_path / "copy.toml").exists()
+
+
+def test_resize_of_a_size_the_file_lacks(tmp_path):
+    with pytest.raises(DesignError, match="holds 0 lines of \\[mixer\\] cin_units"):
+        design.resize(CASES / "design_missing_key.toml", {"cin_units": 4}, tmp_path / "copy.toml")
+
+
+@pytest.mark.parametrize("key, value, message", [("switch_fingers", 4.5, "whole number"),
+                                                 ("switch_fingers", "8", "must be a number"),
+                                                 ("switch_width", float("nan"), "finite")])
+def test_resize_of_a_garbled_value(tmp_path, key, value, message):
+    with pytest.raises(DesignError, match=message):
+        design.resize(FIRST, {key: value}, tmp_path / "copy.toml")
+
+
+def test_resize_command(tmp_path, capsys):
+    out = tmp_path / "copy.toml"
+    assert design.main(["resize", str(FIRST), str(out), "cbb=10", "switch_fingers=4"]) == 0
+    assert design.load(out)["mixer"]["cbb"] == 10.0
+    assert design.main(["resize", str(FIRST), str(out), "switch_fingers=four"]) == 2
+    assert "switch_fingers must be a whole number, not 'four'" in capsys.readouterr().err

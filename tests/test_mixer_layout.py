@@ -246,13 +246,8 @@ SIZINGS = [
 
 
 def resized(tmp_path, width, fingers, cbb, cin):
-    text = FIRST.read_text()
-    for key, value in (("switch_width", width), ("switch_fingers", fingers), ("cbb", cbb), ("cin", cin)):
-        text, count = re.subn(rf"^{key}\s*=\s*[0-9.]+", f"{key} = {value}", text, flags=re.M)
-        assert count == 1
-    path = tmp_path / "resized.toml"
-    path.write_text(text)
-    return design.load(path)
+    sizes = {"switch_width": width, "switch_fingers": fingers, "cbb": cbb, "cin": cin}
+    return design.resize(FIRST, sizes, tmp_path / "resized.toml")
 
 
 @pytest.mark.parametrize("width, fingers, cbb, cin", SIZINGS)

@@ -10,8 +10,8 @@ while read -r width fingers cbb cin; do
     index=$((index + 1))
     run="$out/$index"
     rm -rf "$run" && mkdir -p "$run"
-    sed -e "s/^switch_width = [0-9.]*/switch_width = $width/" -e "s/^switch_fingers = [0-9]*/switch_fingers = $fingers/" \
-        -e "s/^cbb = [0-9.]*/cbb = $cbb/" -e "s/^cin = [0-9.]*/cin = $cin/" specs/first_sizing.toml > "$run/design.toml"
+    PYTHONPATH="$root" "$python" -m jerboa.design resize specs/first_sizing.toml "$run/design.toml" \
+        switch_width="$width" switch_fingers="$fingers" cbb="$cbb" cin="$cin" || exit 1
     cp -r signoff "$run/"
     (
         PYTHONPATH="$root" "$python" -m jerboa.build --design "$run/design.toml" --out "$run/build" > "$run/build.log" 2>&1 \

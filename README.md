@@ -31,7 +31,7 @@ make check    # installs, runs the tests, builds from source, runs signoff
 | `make study-table-accuracy` | table lookups against a second simulation at random points |
 | `make model-example` | the worked example of doc/model.rst, from the model and the tables |
 | `make check-guard` | our guard-ring check on the built mixer |
-| `make budgets` | CPU time of DRC, LVS and extraction, one `signoff run --only` each |
+| `make budgets` | seconds of each check and CPU time of the whole `signoff run` of `make check`, from its report |
 | `make study-clock-power` | the clock-input power study of doc/design_review.rst |
 | `make clean` | removes build/ |
 
