@@ -5,41 +5,42 @@ The plan sets a budget for every run, so that CI stays within its 60 minutes
 on two cores while benches are added. We record the CPU time of each part as
 it lands.
 
-Layout checks
--------------
+Sign-off run
+------------
 
-``make budgets`` times one ``signoff run signoff/jerboa_rx.toml --only``
-each for DRC, LVS and extraction, and ``.ci/run`` calls it after
-``make check``, so every CI log holds the figures. The figures below come from
-``.ci/run`` with an empty HOME on a clean clone of commit 8465fa5, on the
+``make check`` ends with one whole ``signoff run signoff/jerboa_rx.toml`` and
+writes bash's time of it to build/signoff_time.txt. ``.ci/run`` then calls
+``make budgets``, which reads the wall seconds of each check from that run's
+build/signoff/jerboa_rx/report.json and the CPU time from the time file. It
+refuses a report that is not a whole run's, so each layout check runs once per
+CI run and the report that CI leaves is the whole run's. The figures below come
+from ``.ci/run`` with an empty HOME on a clean clone of commit 48c8378, on the
 8-core machine of this project.
 
-.. list-table:: jerboa_mixer, first sizing
+.. list-table:: Whole sign-off run, jerboa_mixer at the first sizing
    :header-rows: 1
 
    * - check
-     - user CPU (s)
-     - system CPU (s)
      - wall (s)
    * - DRC, Magic full rules and the kit's KLayout deck
-     - 14.2
-     - 1.1
-     - 13.1
+     - 17.9
    * - LVS
-     - 2.7
-     - 0.3
-     - 2.3
+     - 3.1
    * - RC extraction
-     - 3.6
-     - 0.4
-     - 3.4
-   * - total
-     - 20.5
-     - 1.8
-     - 18.8
+     - 5.0
+   * - planted faults (the guard ring)
+     - 4.2
+   * - specification, lock and the rest
+     - 0.5
 
-The three checks take 0.4 CPU minutes against the plan's 12 CPU minutes for
-the layout checks of every cell.
+The whole run took 26.4 s of user CPU, 3.3 s of system CPU and 22.8 s of wall
+time, since DRC runs its two decks side by side. That is 0.5 CPU minutes
+against the plan's 80 CPU minutes for a whole sign-off run, and the layout
+checks are well inside their 12 CPU minutes.
+
+Until commit 34764f1 ``make budgets`` ran DRC, LVS and extraction a second
+time with ``--only``, and the figures it recorded at 8465fa5 were 20.5 s of
+user CPU for the three.
 
 Device tables
 -------------
@@ -89,12 +90,17 @@ Whole runs
    * - ``.ci/run``, 8 cores, clean clone of 36e7948
      - 2 min 56 s
      - 25 min
+   * - ``.ci/run``, 8 cores, clean clone of 48c8378
+     - 3 min 19 s
+     - 25 min
 
 At e538b4f the pytest suite took 69 s on 8 cores and 80 s on two. At 36e7948,
 with the equation model's tests and their ngspice benches, it took 86 s on 8
-cores.
+cores, and 103 s at 48c8378 while ``make study-mixer-sweep`` ran beside it.
 tests/test_devices.py alone took 24 s on 8 cores in the working tree of that
 commit, most of it in its second simulations and the repeated mismatch run.
 
 ``make study-mixer-sweep`` is not part of CI. It took 67 s of wall time and
-2.8 CPU minutes for its nine sizings on 8 cores.
+2.8 CPU minutes for its nine sizings on 8 cores. At 48c8378, with the design
+files written by ``python -m jerboa.design resize`` and a CI run beside it, it
+took 103 s of wall time and 3.7 CPU minutes, and all nine sizings were clean.

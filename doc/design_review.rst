@@ -43,8 +43,8 @@ Review of the plan
      - fatal
      - NF at three corners, a short iq form, every code in one model deck, the
        2/pi^2 fault against committed results and recorded CPU times.
-     - CPU times in doc/budgets.rst, made by ``make budgets`` in every CI run
-       (layout checks so far)
+     - CPU times in doc/budgets.rst, read by ``make budgets`` in every CI run
+       from the one whole sign-off run (layout checks so far)
    * - 4
      - A minimum C2MOS divider loaded by two NOR inputs mis-divides, and small
        LO stages give about 1 degree sigma of I/Q error, so mean plus 3 sigma
