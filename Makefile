@@ -1,4 +1,6 @@
-DESIGN ?= specs/first_sizing.toml
+TABLES := build/tables/.built
+SIZED := build/design/jerboa_rx.json
+DESIGN ?= $(SIZED)
 PDK_ROOT ?= /opt/pdk
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
@@ -7,8 +9,11 @@ RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 CELL := jerboa_mixer
 
 SHELL := bash
+# numpy's BLAS runs one thread, as ngspice does; its threads only fight over the sizer's small matrices
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
 
-.PHONY: all install views tables plots model-example test check check-guard budgets study-clock-power study-mixer-sweep study-table-accuracy clean
+.PHONY: all install size sizer-report views tables plots model-example test check check-guard budgets study-clock-power study-mixer-sweep study-table-accuracy clean
 
 all: views
 
@@ -19,11 +24,17 @@ $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test,plot]'
 	touch $@
 
-views: install
+# the sizer, rebuilt when its inputs change
+size: $(SIZED)
+
+$(SIZED): $(TABLES) jerboa/sizer.py jerboa/model.py jerboa/design.py jerboa/pdk.py specs/jerboa_rx.toml \
+    signoff/jerboa_rx.limits.toml
+	$(RUN) -m jerboa.sizer --out $@
+
+views: install $(DESIGN)
 	$(RUN) -m jerboa.build --design $(DESIGN) --out build
 
 # device tables, rebuilt when their generator or the corners change
-TABLES := build/tables/.built
 tables: $(TABLES)
 
 $(TABLES): $(VENV)/.installed jerboa/devices.py jerboa/spice.py jerboa/pdk.py jerboa/layout/mosfet.py \
@@ -33,6 +44,10 @@ $(TABLES): $(VENV)/.installed jerboa/devices.py jerboa/spice.py jerboa/pdk.py je
 
 plots: tables
 	$(RUN) -m jerboa.plots --tables build/tables --out doc/devices
+
+# the tables of doc/sizer.rst, from the design file and the path runs of make path-corners
+sizer-report: size
+	$(RUN) -m jerboa.sizer --compare build/path --document doc/sizer_tables.rst
 
 # the worked example of doc/model.rst
 model-example: tables
@@ -70,3 +85,31 @@ study-mixer-sweep: install
 
 clean:
 	rm -rf build
+
+# the path bench on the schematics at every corner of the specification, in parallel with one ngspice
+# thread each; each corner's figures and the CPU time of its transient go to build/path/CORNER.txt
+.PHONY: path-corners
+path-corners: views
+	$(RUN) -m jerboa.benches parameters $(DESIGN) build/design/path.param
+	mkdir -p build/path
+	@corners=$$($(RUN) -c 'from jerboa.devices import corners; print(*(corner.name for corner in corners()))'); \
+	test -n "$$corners" || exit 1; \
+	jobs=""; \
+	for corner in $$corners; do \
+	    rm -f build/path/$$corner.txt; \
+	    signoff sim signoff/jerboa_rx.toml path --schematic --corner $$corner -j 1 --out build/signoff/path_$$corner \
+	        > build/path/$$corner.log 2>&1 & jobs="$$jobs $$!"; \
+	done; \
+	set -- $$jobs; failed=""; \
+	for corner in $$corners; do \
+	    run=build/signoff/path_$$corner/spec/path/$$corner; \
+	    if wait $$1 && [ -s $$run/post.log ]; then \
+	        { sed 's/^/path./' $$run/post.log; \
+	          sed -n 's/^Total analysis time (seconds) = */path.cpu_s = /p' $$run/run.log; } > build/path/$$corner.txt; \
+	        echo "$$corner"; cat build/path/$$corner.txt; \
+	    else \
+	        failed="$$failed $$corner"; echo "$$corner failed:"; tail -n 3 build/path/$$corner.log; \
+	    fi; \
+	    shift; \
+	done; \
+	test -z "$$failed" || { echo "the path bench failed at$$failed; see build/path/CORNER.log"; exit 1; }

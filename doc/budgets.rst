@@ -66,6 +66,20 @@ allows 3 minutes for the five corners. The figures below come from the
 The build is 31 ngspice runs, three for each corner and sixteen for the
 mismatch table, shared among the cores.
 
+Sizer and path bench
+--------------------
+
+The sizer prints its own run time, and the plan allows it 60 s. It took
+16.9 s for the default specification in the ``make sizer-report`` run of the
+commit that added it, on one thread of this machine. This is a benchmark, not a
+timed test.
+
+``make path-corners`` runs the schematic path bench at the five corners side by
+side, one ngspice thread each. In the same commit's run it took 83 s of wall
+time, and each run took 68 to 79 s of ngspice's analysis time for 1433 LO
+periods at 64 points a period. One run at tt with the extracted mixer, on the
+hand-made design tests/cases/design_sized.json, took 285 s of analysis time.
+
 Whole runs
 ----------
 

@@ -62,7 +62,12 @@ Review of the plan
      - serious
      - 20 to 25 uA at tt, and the sizer closes the power budget at the worst
        corner.
-     - planned in items 4 and 12
+     - The sizer holds gm R of the constant-gm bias over the corners and closes
+       the budget at ff_hot, 305.9 uW against its margin of 380 uW
+       (``make size``; tests/test_sizer.py,
+       test_power_closes_at_the_worst_corner). ngspice leaves out the
+       temperature coefficient of res_xhigh_po, so the sizer budgets for the
+       silicon's spread. The rx bench's power row is planned in item 12.
    * - 6
      - At 30 uA Gm is 0.86 mS and R_BB about 1.25 kohm, so RF = 4 kohm gives
        16.8 dB of gain at tt, short of the 20 dB row.
@@ -72,8 +77,10 @@ Review of the plan
        devices at five corners, within 1.2% and 2.0%
        (tests/test_model_tia.py, test_input_resistance_and_gain_against_the_model).
        At 22 uA the model gives Gm = 0.66 mS and R_BB = 1.74 kohm at tt
-       (``make model-example``). The sizer's RF and the model bench are
-       planned in items 4 and 14.
+       (``make model-example``). The sizer sets RF from the tables for 22 dB
+       at every corner, and the path bench gave 23.7 to 25.3 dB at the five
+       corners (``make path-corners``, doc/sizer.rst). The model bench is
+       planned in item 14.
    * - 7
      - RF = R0 (1 + code) with R0 near 1 kohm puts code 0 on the TIA's gain
        null, where a 5% error in Gm moves the gain by 3 dB.
@@ -83,8 +90,10 @@ Review of the plan
        sensitivity to Gm at Gm RF = 3 and 1.2 (tests/test_model_tia.py,
        test_finding_7_gain_changes_sign_between_half_and_twice_one_over_gm and
        test_finding_7_five_percent_of_gm_moves_the_gain_under_1_db_at_gm_rf_3).
-       The sizer's test of Gm RF_min and the model bench per code are planned
-       in items 4 and 14.
+       The sizer keeps Gm RF_min at least 3 at every corner, 3.17 at ff_hot
+       for the default design (tests/test_sizer.py,
+       test_gm_rf_min_at_every_corner). The model bench per code is planned in
+       item 14.
    * - 8
      - lo_gap is measured on inner nets, which a bench cannot probe under a
        layout fault, so the overlap fault cannot be caught.

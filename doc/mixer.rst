@@ -25,8 +25,10 @@ gates are driven by the boosted LO of ``jerboa_lo``, which is not built yet.
    * - vss
      - ground, the guard ring and the capacitor bottom plates
 
-The sizes come from ``specs/first_sizing.toml``, which both the netlist writer
-and the layout generator read.
+The netlist writer and the layout generator read the sizes from a design file.
+``make`` draws the sizer's build/design/jerboa_rx.json (Sizer). This note's
+results were measured on the plan's first sizing, which is kept as
+``tests/cases/first_sizing.toml``.
 
 .. list-table:: First sizing
    :header-rows: 1
@@ -77,7 +79,7 @@ Results
 -------
 
 The figures below come from ``make check`` and from
-``python -m jerboa.capacitance --design specs/first_sizing.toml --extracted
+``python -m jerboa.capacitance --design tests/cases/first_sizing.toml --extracted
 build/extracted/jerboa_mixer.spice`` after ``signoff extract``, run on the
 first sizing.
 

@@ -466,7 +466,7 @@ with the tone 1 MHz above the LO.
    * - item
      - value
    * - switches, Cbb, Cin
-     - specs/first_sizing.toml: 40/0.15 um, 15 pF per node, 3 pF
+     - tests/cases/first_sizing.toml: 40/0.15 um, 15 pF per node, 3 pF
    * - source and Lin
      - 50 ohm, 35 nH with Q = 30 at 433 MHz (R_Lin = 3.2 ohm)
    * - TIA half

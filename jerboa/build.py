@@ -11,6 +11,8 @@ from jerboa.layout import mixer
 
 CELLS = ("jerboa_mixer",)
 DRAWERS = {"jerboa_mixer": mixer.draw}
+# cells with a netlist and no layout yet, each written when the design holds its table
+SCHEMATICS = {"jerboa_tia": "tia"}
 
 
 def build(design_path, out, kit_name=None):
@@ -30,16 +32,20 @@ def build(design_path, out, kit_name=None):
         for cell in CELLS:
             (scratch / "netlist" / f"{cell}.spice").write_text(netlist.WRITERS[cell](sizes, kit))
             DRAWERS[cell](sizes, kit).write(str(scratch / "gds" / f"{cell}.gds"))
+        schematics = [cell for cell, table in SCHEMATICS.items() if table in sizes]
+        for cell in schematics:
+            (scratch / "netlist" / f"{cell}.spice").write_text(netlist.WRITERS[cell](sizes, kit))
         for kind in ("netlist", "gds"):
             (out / kind).mkdir(exist_ok=True)
             for path in sorted((scratch / kind).iterdir()):
                 os.replace(path, out / kind / path.name)
-    return [out / kind / f"{cell}.{suffix}" for cell in CELLS for kind, suffix in (("netlist", "spice"), ("gds", "gds"))]
+    drawn = [out / kind / f"{cell}.{suffix}" for cell in CELLS for kind, suffix in (("netlist", "spice"), ("gds", "gds"))]
+    return drawn + [out / "netlist" / f"{cell}.spice" for cell in schematics]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jerboa.build", description=__doc__)
-    parser.add_argument("--design", default="specs/first_sizing.toml")
+    parser.add_argument("--design", default="build/design/jerboa_rx.json")
     parser.add_argument("--out", default="build")
     parser.add_argument("--kit", default=None, help="process kit under $PDK_ROOT (default: $PDK or sky130A)")
     options = parser.parse_args(argv)

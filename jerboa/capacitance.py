@@ -364,7 +364,7 @@ def hand_calculation(design, kit):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jerboa.capacitance",
                                      description="rf and bb0 capacitance: hand calculation against extraction")
-    parser.add_argument("--design", default="specs/first_sizing.toml")
+    parser.add_argument("--design", default="build/design/jerboa_rx.json")
     parser.add_argument("--extracted", default="build/extracted/jerboa_mixer.spice")
     parser.add_argument("--kit", default=None, help="process kit under $PDK_ROOT (default: $PDK or sky130A)")
     options = parser.parse_args(argv)

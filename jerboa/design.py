@@ -1,6 +1,7 @@
 """Design files: the sizes that the netlist writer and the layout generator share."""
 
 import argparse
+import json
 import math
 import re
 from pathlib import Path
@@ -17,6 +18,39 @@ MIXER_KEYS = {
     "cin_units": int,
 }
 
+# um, pF, uA; the feedback resistor of a half is rf_min_units + code rf_step_units units
+TIA_KEYS = {
+    "current": float,
+    "nfet_width": float,
+    "nfet_length": float,
+    "nfet_fingers": int,
+    "pfet_width": float,
+    "pfet_length": float,
+    "pfet_fingers": int,
+    "cp": float,
+    "rbias_width": float,
+    "rbias_length": float,
+    "rf_width": float,
+    "rf_unit_length": float,
+    "rf_min_units": int,
+    "rf_step_units": int,
+    "default_code": int,
+    "switch_width": float,
+    "switch_length": float,
+    "switch_fingers": int,
+    "shifter_nfet_width": float,
+    "shifter_nfet_length": float,
+    "shifter_pfet_width": float,
+    "shifter_pfet_length": float,
+}
+CODES = 8
+# parts on the board in front of the rf pin: Lin in nH with its quality factor, the DC block in pF
+BOARD_KEYS = {"lin": float, "lin_q": float, "dc_block": float}
+# switch gate levels in V over the baseband level, until the LO sizer owns them
+DRIVE_KEYS = {"gate_high": float, "gate_low": float}
+# tables that a design file may hold besides the sizes
+RECORDS = ("sizer", "predicted")
+
 # the mixer layout keeps the rf node symmetric with one unit per arm
 RF_UNITS = 4
 
@@ -32,23 +66,52 @@ def number(section, key, value, kind):
     return kind(value)
 
 
+def read(path):
+    """The tables of a design file, TOML written by hand or JSON written by the sizer."""
+    path = Path(path)
+    if path.suffix != ".json":
+        return read_toml(path, "design")
+    if not path.is_file():
+        raise DesignError(f"design file {path} does not exist")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise DesignError(f"design file {path} is not valid JSON: {error}") from None
+    if not isinstance(data, dict):
+        raise DesignError(f"design file {path} holds no tables")
+    return data
+
+
+def section(path, data, name, keys, optional=False):
+    if name not in data:
+        if optional:
+            return None
+        raise DesignError(f"design file {path} has no [{name}] table")
+    table = data[name]
+    if not isinstance(table, dict):
+        raise DesignError(f"design file {path}: [{name}] is not a table")
+    unknown = sorted(set(table) - set(keys))
+    if unknown:
+        raise DesignError(f"design file {path}: unknown key(s) in [{name}]: {', '.join(unknown)}")
+    sizes = {}
+    for key, kind in keys.items():
+        if key not in table:
+            raise DesignError(f"design file {path}: [{name}] {key} is missing")
+        sizes[key] = number(name, key, table[key], kind)
+    return sizes
+
+
 def load(path):
     """Reads and checks a design file; every size is present, numeric and in range."""
     path = Path(path)
-    data = read_toml(path, "design")
-    if "mixer" not in data or not isinstance(data["mixer"], dict):
-        raise DesignError(f"design file {path} has no [mixer] table")
-    mixer = data["mixer"]
-    unknown = sorted(set(mixer) - set(MIXER_KEYS))
+    data = read(path)
+    unknown = sorted(set(data) - {"mixer", "tia", "board", "drive", *RECORDS})
     if unknown:
-        raise DesignError(f"design file {path}: unknown key(s) in [mixer]: {', '.join(unknown)}")
-    sizes = {}
-    for key, kind in MIXER_KEYS.items():
-        if key not in mixer:
-            raise DesignError(f"design file {path}: [mixer] {key} is missing")
-        sizes[key] = number("mixer", key, mixer[key], kind)
-        if sizes[key] <= 0 and key != "cin_parasitic":
-            raise DesignError(f"design file {path}: [mixer] {key} must be positive, not {sizes[key]}")
+        raise DesignError(f"design file {path}: unknown table(s) {', '.join(unknown)}")
+    sizes = section(path, data, "mixer", MIXER_KEYS)
+    for key, value in sizes.items():
+        if value <= 0 and key != "cin_parasitic":
+            raise DesignError(f"design file {path}: [mixer] {key} must be positive, not {value}")
     if sizes["cin_units"] != RF_UNITS:
         raise DesignError(
             f"design file {path}: [mixer] cin_units must be {RF_UNITS}, one rf capacitor unit in each arm "
@@ -56,7 +119,27 @@ def load(path):
         )
     if not 0 <= sizes["cin_parasitic"] < sizes["cin"]:
         raise DesignError(f"design file {path}: [mixer] cin_parasitic must lie between 0 and cin")
-    return {"mixer": sizes, "source": str(path)}
+    design = {"mixer": sizes, "source": str(path)}
+    tia = section(path, data, "tia", TIA_KEYS, optional=True)
+    if tia is not None:
+        for key, value in tia.items():
+            if value <= 0 and key != "default_code":
+                raise DesignError(f"design file {path}: [tia] {key} must be positive, not {value}")
+        if not 0 <= tia["default_code"] < CODES:
+            raise DesignError(f"design file {path}: [tia] default_code must lie from 0 to {CODES - 1}")
+        design["tia"] = tia
+    board = section(path, data, "board", BOARD_KEYS, optional=True)
+    if board is not None:
+        for key, value in board.items():
+            if value <= 0:
+                raise DesignError(f"design file {path}: [board] {key} must be positive, not {value}")
+        design["board"] = board
+    drive = section(path, data, "drive", DRIVE_KEYS, optional=True)
+    if drive is not None:
+        if not drive["gate_low"] < drive["gate_high"]:
+            raise DesignError(f"design file {path}: [drive] gate_low must lie below gate_high")
+        design["drive"] = drive
+    return design
 
 
 def resize(path, changes, out):

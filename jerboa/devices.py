@@ -112,6 +112,9 @@ class Corner:
     process: str
     temp: float
     vdd: float
+    # resistor and capacitor corners of the kit: nom, high or low
+    res: str = "nom"
+    cap: str = "nom"
 
     @property
     def thermal_voltage(self):
@@ -139,7 +142,14 @@ def corners(path=LIMITS):
                 raise DesignError(f"{where}: {key} must be a number, not {value!r}")
         if entry["vdd"] <= 0:
             raise DesignError(f"{where}: vdd must be positive, not {entry['vdd']}")
-        found.append(Corner(str(entry["name"]), entry["process"], float(entry["temp"]), float(entry["vdd"])))
+        passives = {}
+        for key in ("res", "cap"):
+            value = entry.get(key, "nom")
+            if value not in pdk.RES_CAP:
+                raise DesignError(f"{where}: {key} must be one of {', '.join(pdk.RES_CAP)}, not {value!r}")
+            passives[key] = value
+        found.append(Corner(str(entry["name"]), entry["process"], float(entry["temp"]), float(entry["vdd"]),
+                            **passives))
     names = [corner.name for corner in found]
     if len(set(names)) != len(names):
         raise DesignError(f"limits file {path} names a corner twice")

@@ -466,7 +466,7 @@ def tia_half(tables, current, nfet, pfet, cp, rf, rb=math.inf, vdd=None):
     return half, {"vin": vout, "vbp": vdd - vsg, "current": current}
 
 
-def rising_root(function, target, low, high, what, steps=60):
+def rising_root(function, target, low, high, what, steps=40):
     """Bisection of a rising function for target between low and high."""
     if not function(low) < target < function(high):
         raise DesignError(f"{what} for {target:.3g} lies outside {low:g} to {high:g} V")
@@ -839,7 +839,7 @@ def delay_sigma(tables, stages, load, vdd=None, transition=INPUT_TRANSITION):
 # The plan's first sizing at 433 MHz, "First sizing and power budget"; the mixer's own sizes
 # come from its design file.
 EXAMPLE = {
-    "design": ROOT / "specs" / "first_sizing.toml",
+    "design": ROOT / "tests" / "cases" / "first_sizing.toml",
     "lo_frequency": 433e6,
     "rsource": 50.0,
     "lin": 35e-9,

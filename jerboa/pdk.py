@@ -391,3 +391,74 @@ def tech_rules(kit):
             getattr(rules, kind)[(layer, CLASSES[words[3]])] = float(words[5])
 
     return rules
+
+
+# passive devices at a corner
+
+RES_CAP = ("nom", "high", "low")
+
+
+def corner_parameters(kit, process, res="nom", cap="nom"):
+    """The .param values of a process section with the resistor and capacitor corner swapped in."""
+    for name, value in (("res", res), ("cap", cap)):
+        if value not in RES_CAP:
+            raise DesignError(f"{name} corner {value!r} is not one of {', '.join(RES_CAP)}")
+    body, files = corner_files(kit, process)
+    swapped = []
+    for path in files:
+        if path.name == "parameters_res_nom.spice":
+            path = path.with_name(f"parameters_res_{res}.spice")
+        elif path.name == "parameters_cap_nom.spice":
+            path = path.with_name(f"parameters_cap_{cap}.spice")
+        if not path.is_file():
+            raise DesignError(f"the kit has no {path}")
+        swapped.append(path)
+    return Parameters([body] + [path.read_text() for path in swapped])
+
+
+class Passives:
+    """cap_mim_m3_1, res_high_po and res_xhigh_po at one corner, from the kit's model equations."""
+
+    def __init__(self, kit, process, temp, res="nom", cap="nom"):
+        self.parameters = corner_parameters(kit, process, res, cap)
+        self.temp = float(temp)
+
+    def mim(self, w, l):
+        """Capacitance in F of one w by l um capacitor."""
+        grow = self.parameters["sw_cap_mim_dw"] * 1e6
+        return self.parameters["sw_cap_mim_ca"] * (w + grow) * (l + grow)
+
+    def mim_side(self, capacitance):
+        """Side in um of a square capacitor of that many F."""
+        grow = self.parameters["sw_cap_mim_dw"] * 1e6
+        return math.sqrt(capacitance / self.parameters["sw_cap_mim_ca"]) - grow
+
+    def high_po(self, w, l):
+        """Resistance in ohm of one res_high_po of w by l um."""
+        p = self.parameters
+        polycd = p["sw_polycd"]
+        # the kit adds 2 sw_polycd in m to a width in um, which we follow
+        weff = w + (-0.001 + polycd * 2e6) - 0.0672 * max(0.69 - w, 0) + 2 * polycd
+        # the head's sheet value is a .param inside the kit's subcircuit
+        head = 345.8312 * p["sw_poly_head_res"] / (weff + 0.1558)
+        body = p["sw_sky130_fd_pr__res_high_po_rs"] * (l + 0.247) / weff
+        delta = self.temp - 30
+        body *= 1 + p["tc1sky130_fd_pr__res_generic_pobody"] * delta + p["tc2sky130_fd_pr__res_generic_pobody"] * delta ** 2
+        return head + body
+
+    def xhigh_po(self, w, l, physical=False):
+        """Resistance in ohm of one res_xhigh_po of w by l um, at zero bias.
+
+        The kit gives this resistor's value by an equation for r, and ngspice then leaves out
+        the model's tc1 and tc2 (skywater-pdk issue 169, "ngspice does not apply tc1, tc2 to
+        resistors with equation for r"), so in simulation it is flat over temperature. physical
+        puts the temperature coefficients back, as silicon has them.
+        """
+        p = self.parameters
+        rs = p["sw_sky130_fd_pr__res_xhigh_po_rs"]
+        weff = w - 0.056 + 2 * p["sw_polycd"]
+        narrow = weff - 0.0672 * max(0.69 - w, 0)
+        delta = self.temp - 25 if physical else 0.0
+        head = 188.2 / (narrow + 1.41) * p["sw_poly_head_res"] * (1 - 4.3e-4 * delta - 1.3e-5 * delta ** 2)
+        body = rs * (l - 0.0592) / narrow * (1 + (-1.47e-3 - 5e-7 * rs) * delta + 2.7e-6 * delta ** 2)
+        return 2 * head + body

@@ -1,10 +1,11 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from jerboa import DesignError
+from jerboa import DesignError, benches, design, spice
 from jerboa.benches import GRID_TOLERANCE, phasor, read_record
 
 CASES = Path(__file__).parent / "cases"
@@ -122,3 +123,229 @@ def test_bad_record_fails(case, message):
 def test_missing_record_fails(tmp_path):
     with pytest.raises(DesignError, match="ngspice wrote no absent.txt"):
         read_record(tmp_path / "absent.txt", VECTORS, "a test")
+
+
+# the path bench's post-script
+
+PATH_VDD = 1.0
+PATH_LEVEL = 0.54
+PATH_POWER = 88e-6
+PORT_STEPS = 64
+PORT_SETTLING = 300
+PORT_PERIODS = 20
+ZIN_LIMIT = 0.01
+# series R-C, series R-L, and the L-match of the first sizing into a resistor
+RC_LOAD = (30.0, 1 / (2 * math.pi * benches.TONE * 20.0))
+RL_LOAD = (30.0, 25.0 / (2 * math.pi * benches.TONE))
+MATCH = {"lin": 35e-9, "rlin": 3.17, "cin": 3e-12, "rload": 250.0}
+
+
+def number(value):
+    return f"{value:.15g}"
+
+
+def port_deck(load, swapped=False, ac=False):
+    """A 1 V tone through 50 ohm into a linear load, recorded like the path bench's port."""
+    period = 1 / benches.TONE
+    step = period / PORT_STEPS
+    start = PORT_SETTLING * period + step / 2
+    stop = start + PORT_PERIODS * period
+    lines = ["* path port test", f"vsource source 0 sin(0 1 {number(benches.TONE)}) ac 1",
+             f"rsource source port {number(benches.RSOURCE)}",
+             "vsense lin port 0" if swapped else "vsense port lin 0", *load,
+             f".tran {number(step)} {number(stop)} {number(start)} {number(step)}",
+             ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "option numdgt=12", "run",
+             "linearize", "wrdata record.txt time v(port) i(vsense)"]
+    if ac:
+        lines += [f"ac lin 1 {number(benches.TONE)} {number(benches.TONE)}", "let zin = v(port) / i(vsense)",
+                  "let zin_re = real(zin)", "let zin_im = imag(zin)", "print zin_re zin_im"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def port_impedance(load, folder, swapped=False, ac=False):
+    printed = spice.run(port_deck(load, swapped, ac), folder, "a path port test")
+    time, columns = read_record(folder / benches.PATH_RECORD, benches.PORT, "a path port test")
+    measured = benches.port_impedance(time, columns)
+    if not ac:
+        return measured
+    parts = dict(re.findall(r"(?m)^(zin_re|zin_im)\s*=\s*(\S+)", printed))
+    return measured, complex(float(parts["zin_re"]), float(parts["zin_im"]))
+
+
+def series_rc(resistance, capacitance):
+    return ["rload lin mid " + number(resistance), "cload mid 0 " + number(capacitance)]
+
+
+def series_rl(resistance, inductance):
+    return ["rload lin mid " + number(resistance), "lload mid 0 " + number(inductance)]
+
+
+def assert_impedance(measured, expected):
+    assert abs(measured / expected - 1) < ZIN_LIMIT and np.sign(measured.imag) == np.sign(expected.imag), (
+        f"Zin {measured:.3f} against {expected:.3f}")
+
+
+OMEGA = 2 * math.pi * benches.TONE
+PORT_CASES = {
+    "rc": (series_rc(*RC_LOAD), complex(RC_LOAD[0], -1 / (OMEGA * RC_LOAD[1]))),
+    "rl": (series_rl(*RL_LOAD), complex(RL_LOAD[0], OMEGA * RL_LOAD[1])),
+}
+
+
+@pytest.mark.parametrize("name", PORT_CASES)
+def test_port_impedance_of_a_known_load(tmp_path, name):
+    load, expected = PORT_CASES[name]
+    assert_impedance(port_impedance(load, tmp_path), expected)
+
+
+@pytest.mark.parametrize("name", PORT_CASES)
+def test_swapped_current_sense_fails_the_check(tmp_path, name):
+    load, expected = PORT_CASES[name]
+    with pytest.raises(AssertionError, match="Zin"):
+        assert_impedance(port_impedance(load, tmp_path, swapped=True), expected)
+
+
+def test_port_impedance_against_ac(tmp_path):
+    load = ["llin lin loss " + number(MATCH["lin"]), "rlin loss rf " + number(MATCH["rlin"]),
+            "cin rf 0 " + number(MATCH["cin"]), "rload rf 0 " + number(MATCH["rload"])]
+    measured, small_signal = port_impedance(load, tmp_path, ac=True)
+    assert_impedance(measured, small_signal)
+
+
+# synthetic records of the whole bench
+
+def path_record(folder, gain_i=30.0, gain_q=25.0, z_in=complex(48.0, -6.0), span=None, drop=None):
+    """A record of the path bench's vectors with known figures; span in samples, one IF period by default."""
+    timing = benches.path_timing()
+    samples = benches.IF_PERIODS * benches.STEPS if span is None else span
+    time = timing["start"] + timing["step"] * np.arange(samples + 1)
+    port = 0.01 * np.exp(1j * 0.3)
+    available = benches.AMPLITUDE / 2
+
+    def tone(amplitude, frequency=benches.TONE):
+        return np.real(amplitude * np.exp(2j * np.pi * frequency * time))
+
+    columns = {"v(port)": tone(port), "i(vsense)": tone(port / z_in)}
+    for phase in range(4):
+        columns[f"v(bb{phase})"] = PATH_LEVEL + phase * 1e-3 + tone(1e-3 * 1j ** phase, benches.OFFSET)
+    for name, gain in (("i", gain_i), ("q", gain_q)):
+        swing = available * 10 ** (gain / 20) / 2 * 1j ** (name == "q")
+        plus, minus = benches.OUTPUTS[name]
+        columns[plus] = PATH_LEVEL + tone(swing, benches.OFFSET)
+        columns[minus] = PATH_LEVEL - tone(swing, benches.OFFSET)
+    columns[benches.SUPPLY] = -PATH_POWER / PATH_VDD * (1 + 0.1 * np.cos(2 * np.pi * benches.LO * time))
+    names = [name for name in benches.PATH_VECTORS if name != drop]
+    data = np.column_stack([time, time, *(columns[name] for name in names)])
+    header = " ".join(["time", "time", *names])
+    np.savetxt(folder / benches.PATH_RECORD, data, fmt="%.15e", header=header, comments=" ")
+    return folder
+
+
+def post(folder, capsys, vdd=str(PATH_VDD)):
+    status = benches.main(["path", str(folder), "--vdd", vdd])
+    printed = capsys.readouterr()
+    return status, printed.out, printed.err
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+
+
+@pytest.mark.parametrize("gain_i, gain_q", [(30.0, 25.0), (25.0, 30.0)])
+def test_unequal_gains_are_both_printed(tmp_path, capsys, gain_i, gain_q):
+    status, out, err = post(path_record(tmp_path, gain_i, gain_q), capsys)
+    assert status == 0, err
+    found = figures(out)
+    assert list(found) == ["s11_db", "zin_re_ohm", "zin_im_ohm", "gain_i_db", "gain_q_db", "tia_power_uw", "vcm_v"]
+    assert found["gain_i_db"] == pytest.approx(gain_i, abs=1e-4)
+    assert found["gain_q_db"] == pytest.approx(gain_q, abs=1e-4)
+    reflection = (complex(48.0, -6.0) - 50) / (complex(48.0, -6.0) + 50)
+    assert found["s11_db"] == pytest.approx(20 * math.log10(abs(reflection)), abs=1e-4)
+    assert found["zin_re_ohm"] == pytest.approx(48.0, abs=1e-4)
+    assert found["zin_im_ohm"] == pytest.approx(-6.0, abs=1e-4)
+    assert found["tia_power_uw"] == pytest.approx(PATH_POWER * 1e6, rel=1e-5)
+    assert found["vcm_v"] == pytest.approx(PATH_LEVEL + 1.5e-3, abs=1e-6)
+
+
+@pytest.mark.parametrize("span, whole", [(benches.IF_PERIODS * benches.STEPS, True),
+                                         (benches.IF_PERIODS * benches.STEPS + 2, False),
+                                         (benches.IF_PERIODS * benches.STEPS // 2, False)])
+def test_record_of_whole_if_periods(tmp_path, capsys, span, whole):
+    status, out, err = post(path_record(tmp_path, span=span), capsys)
+    if whole:
+        assert status == 0 and len(figures(out)) == 7, err
+    else:
+        assert status != 0 and out == ""
+        assert "not a whole number" in err
+
+
+@pytest.mark.parametrize("make, message", [
+    (lambda folder: folder, "ngspice wrote no record.txt"),
+    (lambda folder: path_record(folder, drop=benches.SUPPLY), "does not hold the expected vectors"),
+])
+def test_missing_record_or_vector_fails(tmp_path, capsys, make, message):
+    status, out, err = post(make(tmp_path), capsys)
+    assert status != 0 and out == ""
+    assert message in err
+
+
+def test_garbled_record_fails(tmp_path, capsys):
+    (tmp_path / benches.PATH_RECORD).write_text((CASES / "path_record_garbled.txt").read_text())
+    status, out, err = post(tmp_path, capsys)
+    assert status != 0 and out == ""
+    assert "cannot be read" in err
+
+
+@pytest.mark.parametrize("vdd", ["", "one volt", "-1.0"])
+def test_supply_must_be_a_positive_number(tmp_path, capsys, vdd):
+    status, out, err = post(path_record(tmp_path), capsys, vdd)
+    assert status != 0 and out == ""
+    assert "supply" in err
+
+
+# the path bench's parameters
+
+DESIGN = CASES / "design_sized.json"
+DECK = Path(__file__).parent.parent / "benches" / "path.spice"
+
+
+def parameters(text):
+    return {name: float(value) for name, value in re.findall(r"(?m)^\.param (\w+)=(\S+)$", text)}
+
+
+def test_parameters_follow_the_design():
+    sizes = design.load(DESIGN)
+    found = parameters(benches.path_parameters(sizes))
+    assert found["lin"] == pytest.approx(35e-9)
+    assert found["rlin"] == pytest.approx(2 * math.pi * 433e6 * 35e-9 / 30)
+    assert found["dc_block"] == pytest.approx(100e-12)
+    assert found["current"] == pytest.approx(22e-6)
+    assert (found["gate_low"], found["gate_high"]) == (0.1, 0.95)
+    assert [found[f"code{bit}"] for bit in range(3)] == [1, 0, 1]
+    assert found["stop"] - found["start"] == pytest.approx(1 / benches.OFFSET, rel=1e-12)
+
+
+@pytest.mark.parametrize("code, bits", [(6, [0, 1, 1]), (3, [1, 1, 0])])
+def test_parameters_code_bits(code, bits):
+    sizes = design.load(DESIGN)
+    sizes["tia"]["default_code"] = code
+    found = parameters(benches.path_parameters(sizes))
+    assert [found[f"code{bit}"] for bit in range(3)] == bits
+
+
+def test_parameters_need_the_drive(tmp_path, capsys):
+    status = benches.main(["parameters", str(CASES / "path_design_no_drive.json"), str(tmp_path / "path.param")])
+    assert status != 0 and not (tmp_path / "path.param").exists()
+    assert "has no [drive] table" in capsys.readouterr().err
+
+
+def test_deck_uses_only_written_parameters():
+    text = DECK.read_text()
+    known = set(parameters(benches.path_parameters(design.load(DESIGN)))) | {"vdd"}
+    braced = {word for expression in re.findall(r"\{([^}]*)\}", text) for word in re.findall(r"[a-z_]\w*", expression)}
+    # node voltages v(...) aside, a behavioural source names parameters bare
+    behavioural = {word for expression in re.findall(r"(?m)^b\w+ .*?v = (.*)$", text)
+                   for word in re.findall(r"[a-z_]\w*", re.sub(r"v\([^)]*\)", "", expression))}
+    assert {"gate_low", "gate_high"} <= behavioural
+    assert braced and braced | behavioural <= known, sorted((braced | behavioural) - known)
+    assert "$ROOT/build/design/path.param" in text

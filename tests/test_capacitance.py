@@ -12,7 +12,7 @@ from jerboa.pdk import Kit
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
-FIRST = ROOT / "specs" / "first_sizing.toml"
+FIRST = ROOT / "tests" / "cases" / "first_sizing.toml"
 CELL = "jerboa_mixer"
 # Magic's RC extraction of the mixer takes a few seconds
 EXTRACT_TIMEOUT = 300

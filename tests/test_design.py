@@ -8,7 +8,7 @@ from jerboa.pdk import Kit
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
-FIRST = ROOT / "specs" / "first_sizing.toml"
+FIRST = ROOT / "tests" / "cases" / "first_sizing.toml"
 
 
 def leftovers(out):

@@ -13,7 +13,7 @@ from jerboa.layout.mixer import ARM, PORTS, STRAP, draw
 from jerboa.pdk import LAYERS, Kit
 
 ROOT = Path(__file__).parent.parent
-FIRST = ROOT / "specs" / "first_sizing.toml"
+FIRST = ROOT / "tests" / "cases" / "first_sizing.toml"
 CASES = Path(__file__).parent / "cases"
 CELL = "jerboa_mixer"
 LABEL_LAYERS = {LAYERS[name]: name for name in LAYERS if name.endswith(".label")}

@@ -6,13 +6,9 @@ from dataclasses import dataclass
 import pytest
 
 from jerboa import benches, spice
+from jerboa.benches import IF_PERIODS, LO, OFFSET, TONE
 from jerboa.model import HIGHEST_HARMONIC, FrontEnd, gamma, parallel, rin_limit
 
-LO = 433e6
-# one IF period is this many LO periods, so the tone sits 1 MHz above the LO
-IF_PERIODS = 433
-TONE = LO * (IF_PERIODS + 1) / IF_PERIODS
-OFFSET = TONE - LO
 STEPS = 32
 # R_BB Cbb is 18.75 ns, about eight LO periods. After 100 periods two successive IF periods
 # agree to a part in a million.

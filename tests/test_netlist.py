@@ -14,7 +14,7 @@ from jerboa.netlist import WRITERS
 from jerboa.pdk import DEVICES, LAYERS, Kit
 
 ROOT = Path(__file__).parent.parent
-FIRST = ROOT / "specs" / "first_sizing.toml"
+FIRST = ROOT / "tests" / "cases" / "first_sizing.toml"
 CELL = "jerboa_mixer"
 PORT_ORDER = ["rf", "g0", "g1", "g2", "g3", "bb0", "bb1", "bb2", "bb3", "vss"]
 NGSPICE_TIMEOUT = 120

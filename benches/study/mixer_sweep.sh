@@ -10,7 +10,7 @@ while read -r width fingers cbb cin; do
     index=$((index + 1))
     run="$out/$index"
     rm -rf "$run" && mkdir -p "$run"
-    PYTHONPATH="$root" "$python" -m jerboa.design resize specs/first_sizing.toml "$run/design.toml" \
+    PYTHONPATH="$root" "$python" -m jerboa.design resize tests/cases/first_sizing.toml "$run/design.toml" \
         switch_width="$width" switch_fingers="$fingers" cbb="$cbb" cin="$cin" || exit 1
     cp -r signoff "$run/"
     (

@@ -1,5 +1,5 @@
 # First sizing of jerboa_rx at 433 MHz, from the plan's table "First sizing and power budget".
-# The netlist writer and the layout generator both read this file until the sizer writes
+# The tests and the equation model's worked example read it; the build draws from the sizer's
 # build/design/jerboa_rx.json.
 
 [mixer]

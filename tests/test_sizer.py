@@ -1,0 +1,245 @@
+import json
+import math
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from jerboa import DesignError, design, devices, model, sizer
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+SPECIFICATION = ROOT / "specs" / "jerboa_rx.toml"
+
+
+def toml_text(data):
+    lines = []
+    for table, values in data.items():
+        lines.append(f"[{table}]")
+        for key, value in values.items():
+            lines.append(f"{key} = {json.dumps(value)}")
+    return "\n".join(lines) + "\n"
+
+
+def narrowed(tmp_path, name="spec.toml", **changes):
+    """The specification with one current and one switch width, and any other changes."""
+    data = tomllib.loads(SPECIFICATION.read_text())
+    data["tia"]["currents"] = [17.0, 17.0, 1.0]
+    data["mixer"]["switch_widths"] = [20.0, 20.0, 5.0]
+    for path, value in changes.items():
+        table, key = path.split("__")
+        data[table][key] = value
+    out = tmp_path / name
+    out.write_text(toml_text(data))
+    return out
+
+
+def run(spec, out, *extra):
+    return sizer.main(["--specification", str(spec), "--out", str(out), *extra])
+
+
+@pytest.fixture(scope="module")
+def sized(sized_design):
+    return json.loads(sized_design.read_text()), sized_design
+
+
+# the default design
+
+def test_default_design_loads_with_every_table(sized):
+    record, path = sized
+    loaded = design.load(path)
+    assert set(loaded) >= {"mixer", "tia", "board", "drive"}
+    assert set(record["predicted"]) == {corner.name for corner in devices.corners()}
+
+
+def test_gm_rf_min_at_every_corner(sized):
+    # design review finding 7
+    record, _ = sized
+    for corner, figures in record["predicted"].items():
+        assert figures["gm_rf_min"] >= 3, corner
+
+
+def test_default_design_meets_its_margins(sized):
+    record, _ = sized
+    margins = tomllib.loads(SPECIFICATION.read_text())["margins"]
+    for corner, figures in record["predicted"].items():
+        assert figures["s11_db"] <= margins["s11_db"], corner
+        assert figures["s11_band_db"] <= margins["s11_band_db"], corner
+        assert figures["gain_db"] >= margins["gain_db"], corner
+        assert figures["power_uw"]["total"] <= margins["power_uw"], corner
+        assert figures["gain_by_code_db"] == sorted(figures["gain_by_code_db"]), corner
+        assert figures["gain_by_code_db"][record["tia"]["default_code"]] == figures["gain_db"]
+
+
+def test_power_closes_at_the_worst_corner(sized):
+    # design review finding 5: the constant-gm bias raises the TIA current most at ff_hot
+    record, _ = sized
+    totals = {corner: figures["power_uw"]["total"] for corner, figures in record["predicted"].items()}
+    assert max(totals, key=totals.get) == "ff_hot"
+    tia = {corner: figures["power_uw"]["tia"] for corner, figures in record["predicted"].items()}
+    assert tia["ff_hot"] > 1.3 * tia["tt"]
+
+
+# the same inputs give the same file
+
+def test_same_specification_same_design(tmp_path):
+    spec = narrowed(tmp_path)
+    outs = [tmp_path / "first.json", tmp_path / "second.json"]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        assert list(pool.map(lambda out: run(spec, out), outs)) == [0, 0]
+    assert outs[0].read_bytes() == outs[1].read_bytes()
+
+
+# margins out of reach
+
+def test_power_margin_just_past_reach(tmp_path, capsys):
+    out = tmp_path / "design.json"
+    assert run(narrowed(tmp_path), out) == 0
+    best = max(figures["power_uw"]["total"] for figures in json.loads(out.read_text())["predicted"].values())
+    capsys.readouterr()
+    out.unlink()
+    assert run(narrowed(tmp_path, "tight.toml", margins__power_uw=round(best - 0.5, 1)), out) == 2
+    error = capsys.readouterr().err
+    assert "row power" in error and f"{best:.1f} uW" in error
+    assert not out.exists() and not list(tmp_path.glob(".*partial*"))
+
+
+def test_gain_margin_past_reach(tmp_path, capsys):
+    out = tmp_path / "design.json"
+    assert run(narrowed(tmp_path, margins__gain_db=60.0), out) == 2
+    assert "row gain" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_noise_margin_past_reach(tmp_path, capsys):
+    out = tmp_path / "design.json"
+    assert run(narrowed(tmp_path, margins__nf_db=5.0), out) == 2
+    error = capsys.readouterr().err
+    assert "row nf" in error and "the best was" in error
+    assert not out.exists()
+
+
+# worst corners, in both orders
+
+def half(gm):
+    return model.TiaHalf(gmn=gm, gmp=0.0, gdsn=1e-6, gdsp=1e-6, cgg_p=0.0, cp=0.0, rf=1e4)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_least_rf_takes_the_weakest_corner(order):
+    gms = {"a": 0.6e-3, "b": 0.4e-3}
+    fake = sizer.Sizer.__new__(sizer.Sizer)
+    fake.spec = {"margins": {"gm_rf_min": 3.0}}
+    fake.rf_ratio = {"a": 1.0, "b": 1.0}
+    assert fake.least_rf({name: half(gms[name]) for name in order}) == pytest.approx(3 / 0.4e-3)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_check_names_the_corner_that_misses(order):
+    spec = {"margins": {"s11_db": -13.0, "s11_band_db": -10.0, "gain_db": 22.0, "nf_db": 12.0, "gm_rf_min": 3.0,
+                        "power_uw": 380.0}}
+    good = {"s11_db": -20.0, "s11_band_db": -12.0, "gain_db": 24.0, "gm_rf_min": 4.0, "power_uw": {"total": 300.0}}
+    figures = {"a": good, "b": {**good, "gain_db": 21.9}}
+    with pytest.raises(DesignError, match="row gain: 21.90 at b"):
+        sizer.check(spec, {name: figures[name] for name in order})
+
+
+def test_check_takes_a_case_just_inside():
+    spec = {"margins": {"s11_db": -13.0, "s11_band_db": -10.0, "gain_db": 22.0, "nf_db": 12.0, "gm_rf_min": 3.0,
+                        "power_uw": 380.0}}
+    figures = {"s11_db": -13.0, "s11_band_db": -10.0, "gain_db": 22.0, "gm_rf_min": 3.0, "nf_db": 12.0,
+               "power_uw": {"total": 380.0}}
+    sizer.check(spec, {"a": figures})
+    with pytest.raises(DesignError, match="row power"):
+        sizer.check(spec, {"a": {**figures, "power_uw": {"total": 380.1}}})
+
+
+# inputs that cannot be read
+
+def test_missing_and_garbled_specifications(tmp_path, capsys):
+    out = tmp_path / "design.json"
+    assert run(tmp_path / "none.toml", out) == 2
+    assert "does not exist" in capsys.readouterr().err
+    assert run(CASES / "sizer_garbled.toml", out) == 2
+    assert "not valid TOML" in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"margins__gain_db": "22"}, "must be a finite number"),
+    ({"tia__currents": [40.0, 10.0, 1.0]}, "must rise"),
+    ({"tia__pfet_length": 0.3}, "at least 0.35"),
+    ({"signal__band": [440.0, 450.0]}, "band must hold"),
+    ({"tia__coupling": 1.0}, "between 0 and 1"),
+])
+def test_specification_values_refused(tmp_path, capsys, change, message):
+    out = tmp_path / "design.json"
+    assert run(narrowed(tmp_path, **change), out) == 2
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_specification_without_a_table(tmp_path, capsys):
+    data = tomllib.loads(SPECIFICATION.read_text())
+    del data["reserve"]
+    spec = tmp_path / "spec.toml"
+    spec.write_text(toml_text(data))
+    assert run(spec, tmp_path / "design.json") == 2
+    assert "no [reserve] table" in capsys.readouterr().err
+
+
+def test_missing_tables(tmp_path, capsys):
+    out = tmp_path / "design.json"
+    assert run(narrowed(tmp_path), out, "--tables", str(tmp_path / "none")) == 2
+    assert "run make tables" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_wrong_kit(tmp_path, capsys):
+    out = tmp_path / "design.json"
+    assert run(narrowed(tmp_path), out, "--kit", "nokit") == 2
+    assert "nokit" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_feedback_units_in_both_directions():
+    typical = next(corner for corner in sizer.load_corners(__import__("jerboa").pdk.Kit()) if corner.name == "tt")
+    spec = sizer.load_specification()
+    length = sizer.unit_length(spec, typical)
+    unit, least, step, code = sizer.feedback(spec, typical, length, 7000.0, 11000.0)
+    assert least * unit >= 7000.0 > (least - 1) * unit
+    assert (least + code * step) * unit >= 11000.0 > (least + (code - 1) * step) * unit
+    # a wide span takes larger steps and keeps the default code in the middle of the range
+    unit, least, step, code = sizer.feedback(spec, typical, length, 7000.0, 7000.0 + 40 * unit)
+    assert step == 10 and code == 4
+    assert sizer.feedback(spec, typical, length, 7000.0, 6000.0)[3] == 0
+    assert math.isclose(typical.passives.high_po(spec["tia"]["rf_width"], length), unit)
+
+
+# the path bench beside the prediction
+
+def test_path_figures_are_read():
+    figures = sizer.read_figures(CASES / "path_figures.txt")
+    assert figures["gain_q_db"] == 24.2 and figures["tia_power_uw"] == 68.2
+
+
+@pytest.mark.parametrize("case, message", [("path_figures_missing.txt", "lacks tia_power_uw"),
+                                           ("path_figures_garbled.txt", "cannot be read"),
+                                           ("none.txt", "run make path-corners")])
+def test_path_figures_refused(case, message):
+    with pytest.raises(DesignError, match=message):
+        sizer.read_figures(CASES / case)
+
+
+def test_comparison_needs_every_corner(sized, tmp_path):
+    _, path = sized
+    folder = tmp_path / "path"
+    folder.mkdir()
+    (folder / "tt.txt").write_text((CASES / "path_figures.txt").read_text())
+    with pytest.raises(DesignError, match="ss_cold.txt"):
+        sizer.comparison(path, folder)
+    for corner in devices.corners():
+        (folder / f"{corner.name}.txt").write_text((CASES / "path_figures.txt").read_text())
+    table = sizer.comparison(path, folder)
+    assert "24.1 / 24.2" in table and len(table.splitlines()) == 4 + len(devices.corners())
