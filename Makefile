@@ -86,30 +86,13 @@ study-mixer-sweep: install
 clean:
 	rm -rf build
 
-# the path bench on the schematics at every corner of the specification, in parallel with one ngspice
-# thread each; each corner's figures and the CPU time of its transient go to build/path/CORNER.txt
+# the schematic benches at every corner, figures in build/BENCH/CORNER.txt
 .PHONY: path-corners
 path-corners: views
 	$(RUN) -m jerboa.benches parameters $(DESIGN) build/design/path.param
-	mkdir -p build/path
-	@corners=$$($(RUN) -c 'from jerboa.devices import corners; print(*(corner.name for corner in corners()))'); \
-	test -n "$$corners" || exit 1; \
-	jobs=""; \
-	for corner in $$corners; do \
-	    rm -f build/path/$$corner.txt; \
-	    signoff sim signoff/jerboa_rx.toml path --schematic --corner $$corner -j 1 --out build/signoff/path_$$corner \
-	        > build/path/$$corner.log 2>&1 & jobs="$$jobs $$!"; \
-	done; \
-	set -- $$jobs; failed=""; \
-	for corner in $$corners; do \
-	    run=build/signoff/path_$$corner/spec/path/$$corner; \
-	    if wait $$1 && [ -s $$run/post.log ]; then \
-	        { sed 's/^/path./' $$run/post.log; \
-	          sed -n 's/^Total analysis time (seconds) = */path.cpu_s = /p' $$run/run.log; } > build/path/$$corner.txt; \
-	        echo "$$corner"; cat build/path/$$corner.txt; \
-	    else \
-	        failed="$$failed $$corner"; echo "$$corner failed:"; tail -n 3 build/path/$$corner.log; \
-	    fi; \
-	    shift; \
-	done; \
-	test -z "$$failed" || { echo "the path bench failed at$$failed; see build/path/CORNER.log"; exit 1; }
+	benches/corners.sh $(PYTHON) path s11_db
+
+.PHONY: lo-corners
+lo-corners: views
+	$(RUN) -m jerboa.benches lo-parameters $(DESIGN) build/design/lo.param
+	benches/corners.sh $(PYTHON) lo gap_ps

@@ -71,14 +71,25 @@ Sizer and path bench
 
 The sizer prints its own run time, and the plan allows it 60 s. It took
 16.9 s for the default specification in the ``make sizer-report`` run of the
-commit that added it, on one thread of this machine. This is a benchmark, not a
-timed test.
+commit that added it, and 24.0 s with its LO part on the commit that added the
+LO chain, on one thread of this machine. This is a benchmark, not a timed
+test.
 
 ``make path-corners`` runs the schematic path bench at the five corners side by
 side, one ngspice thread each. In the same commit's run it took 83 s of wall
 time, and each run took 68 to 79 s of ngspice's analysis time for 1433 LO
 periods at 64 points a period. One run at tt with the extracted mixer, on the
 hand-made design tests/cases/design_sized.json, took 285 s of analysis time.
+
+LO bench
+--------
+
+The plan allows the lo bench 30 CPU seconds a run and 15 CPU minutes for 30
+mismatch samples. In ``make lo-corners`` on the commit that added the bench,
+each corner's run took 20.7 to 25.8 s of ngspice's analysis time, and the five
+took 30 s of wall time side by side. The 30 samples at tt through
+``signoff sim ... --samples 30 -j 8`` took 10.4 CPU minutes and 84 s of wall
+time.
 
 Whole runs
 ----------

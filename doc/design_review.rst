@@ -54,8 +54,11 @@ Review of the plan
        5 ps from the mismatch tables.
      - The model's delay sigma of inverter chains against 40 Monte Carlo
        samples (tests/test_model_lo.py). A minimum inverter pair measured 5.3
-       and 7.1 ps per edge there, not 22 ps. The LO sizer and the iq bench are
-       planned in items 5 and 12.
+       and 7.1 ps per edge there, not 22 ps. The divider with its buffers
+       divides at the five corners loaded by the mixer
+       (tests/test_lo_netlist.py). 30 mismatch samples of the lo bench at tt
+       give 1.99 degrees sigma of I/Q error, past the row (doc/lo.rst), and
+       the sizer does not yet size the stages for mismatch.
    * - 5
      - The res_xhigh_po of the constant-gm reference raises the TIA current
        1.48 times at ff_hot, which takes 30 uA at tt to about 427 uW in all.
@@ -107,7 +110,10 @@ Review of the plan
      - serious
      - The lo post-script demands the expected crossings, period and a duty of
        15 to 35% per phase.
-     - planned in items 5 and 16
+     - tests/test_lo_bench.py with a stopped clock, a divide-by-four, a runt
+       pulse, duties of 14, 15.5, 34.5 and 36%, a 400 MHz record and phases
+       out of order. The lo bench at five corners (``make lo-corners``,
+       doc/lo.rst). The crossing runs are planned in item 16.
    * - 10
      - Items 1, 4 and 7 of the first order of work were several times three
        hours each.
@@ -136,7 +142,9 @@ Second review of the plan
      - The rx bench counts each clock input as VDD times the average of the
        current its source delivers. The rule stands in the pending row of the
        power figure until the bench exists.
-     - ``make study-clock-power``. Planned in item 12.
+     - ``make study-clock-power``. The lo bench counts each clock source as
+       VDD times the current it delivers, 17.6 uW for the two at tt
+       (doc/lo.rst). The rx bench is planned in item 12.
 
 The study ``make study-clock-power`` drives 15 fF and the input of a clock
 inverter (pfet 8/0.35, nfet 4/0.15) from ideal 1.0 V sources at 866 MHz and

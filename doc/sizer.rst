@@ -10,10 +10,12 @@ and the equation model at all five corners, and writes
 build/design/jerboa_rx.json. ``make`` runs it before the netlists and the
 layout, so the mixer that sign-off checks is the sizer's.
 
-The LO chain is not sized yet. Until it is, the sizer takes the plan's gate
-levels (0.95 V over the baseband level when on, 0.10 V when off), counts the
-charge of the switch gates through Cc, and holds a reserve for the rest of the
-LO and for the bias.
+The LO chain is sized only in part (LO generation). The sizer takes the
+plan's gate levels (0.95 V over the baseband level when on, 0.10 V when off),
+counts the charge of the switch gates through Cc, and holds a reserve for the
+rest of the LO and for the bias when it closes the power budget. It then adds
+the LO's Cc, Rb and Vb to the design and reports its estimate of the whole
+LO's power beside the reserve.
 
 How it sizes
 ------------
@@ -103,7 +105,9 @@ Results
 -------
 
 The tables below were made by ``make size``, ``make path-corners`` and
-``make sizer-report`` on this commit, and the sizer ran in 16.9 s. The sizer
+``make sizer-report`` on this commit, where the sizer with its LO part ran in
+24.0 s. The path runs gave the same figures as on the commit that added the
+sizer, whose signal-path sizes are the same. The sizer
 chose 17 uA per half and 20 um switches. Wider switches lower Rsw, but every
 5 um adds gate charge to the LO, and the noise margin is met without them.
 

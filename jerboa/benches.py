@@ -185,6 +185,177 @@ def path_report(folder, vdd):
     return [f"{name} = {value:.6g}" for name, value in figures.items()]
 
 
+# the lo bench, benches/lo.spice
+
+CLOCK = 2 * LO
+CLOCK_EDGE = 30e-12
+# LO periods before the record. The gates settle to Vb through Rb in about 9 LO periods; after 60 their
+# mean lies within 1 mV of Vb and the crossings lie within 0.02 ps of those after 120 (tt).
+LO_SETTLING = 60
+LO_PERIODS = 20
+# Samples per LO period, 9 ps apart, which is also the simulator's largest step. Against a run at 1 ps
+# the crossings moved by 0.16 ps at most; a simulator step of 36 ps moved them by 1.1 ps.
+LO_STEPS = 256
+# baseband level without the sizer's prediction
+LEVEL = 0.55
+PERIOD_TOLERANCE = 0.005
+DUTY_RANGE = (0.15, 0.35)
+PHASES = 4
+LO_RECORD = "record.txt"
+LO_OUTPUTS = [f"v(lo{phase})" for phase in range(PHASES)]
+LO_GATES = [f"v(g{phase})" for phase in range(PHASES)]
+LO_SUPPLY = "i(vlo)"
+CLOCK_SOURCES = ["i(vclkp)", "i(vclkn)"]
+LO_VECTORS = [*LO_OUTPUTS, *LO_GATES, LO_SUPPLY, *CLOCK_SOURCES]
+
+
+def lo_timing(settling=LO_SETTLING, periods=LO_PERIODS):
+    """Step, start and stop of the lo bench's record, half a step off the clock's edges."""
+    period = 1 / LO
+    step = period / LO_STEPS
+    start = settling * period + step / 2
+    return {"step": step, "start": start, "stop": start + periods * period}
+
+
+def baseband_level(data, where):
+    """The sizer's baseband level at tt, or LEVEL in a design that holds no prediction."""
+    level = data.get("predicted", {})
+    for key in ("tt", "level_v"):
+        if not isinstance(level, dict):
+            raise DesignError(f"design file {where}: the predicted figures are not tables of corners")
+        if key not in level:
+            return LEVEL
+        level = level[key]
+    if isinstance(level, bool) or not isinstance(level, numbers.Real) or not 0 < level < 1.8:
+        raise DesignError(f"design file {where}: the predicted tt level_v must be a level in volts, not {level!r}")
+    return float(level)
+
+
+def lo_parameters(sizes, level):
+    """The .param lines of the lo bench for a loaded design and its baseband level."""
+    where = sizes["source"]
+    if "lo" not in sizes:
+        raise DesignError(f"design file {where} has no [lo] table, which the lo bench needs")
+    values = {
+        "clock_period": 1 / CLOCK,
+        "clock_width": 1 / (2 * CLOCK) - CLOCK_EDGE,
+        "clock_edge": CLOCK_EDGE,
+        "level": level,
+        "vb": sizes["lo"]["vb"],
+        **lo_timing(),
+    }
+    lines = [f"* lo bench parameters from {Path(where).name}, written by jerboa.benches"]
+    lines += [f".param {name}={value:.15g}" for name, value in values.items()]
+    return "\n".join(lines) + "\n"
+
+
+def write_lo_parameters(design_path, out):
+    out = Path(out)
+    sizes = design.load(design_path)
+    text = lo_parameters(sizes, baseband_level(design.read(design_path), design_path))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
+def crossings(time, value, level):
+    """Rising and falling times through level, linear between samples.
+
+    A crossing belongs to the interval that ends on or past the level, so a record of
+    whole periods holds one of each per period whatever its start.
+    """
+    above = value >= level
+    rising = np.flatnonzero(~above[:-1] & above[1:])
+    falling = np.flatnonzero(above[:-1] & ~above[1:])
+
+    def instants(index):
+        share = (level - value[index]) / (value[index + 1] - value[index])
+        return time[index] + share * (time[index + 1] - time[index])
+
+    return instants(rising), instants(falling)
+
+
+def phase_lag(amplitude):
+    return -math.degrees(np.angle(amplitude))
+
+
+def wrapped(degrees):
+    return (degrees + 180) % 360 - 180
+
+
+def lo_figures(time, columns, vdd):
+    """The lo bench's figures from a record of LO_PERIODS whole LO periods.
+
+    Every phase must cross VDD/2 once each way in every period, at the LO period and
+    with a duty inside DUTY_RANGE, and the phases must rise in turn; else no figure stands.
+    """
+    period = 1 / LO
+    span = time[-1] - time[0]
+    if abs(span * LO - LO_PERIODS) > 1e-6 * LO_PERIODS:
+        raise DesignError(f"the lo record spans {span * LO:.4f} LO periods, not {LO_PERIODS}")
+    rises, falls = [], []
+    for phase, name in enumerate(LO_OUTPUTS):
+        rising, falling = crossings(time, columns[name], vdd / 2)
+        if rising.size != LO_PERIODS or falling.size != LO_PERIODS:
+            raise DesignError(f"lo{phase} crosses VDD/2 rising {rising.size} and falling {falling.size} times "
+                              f"in {LO_PERIODS} LO periods, not once each per period")
+        for edge, instants in (("rising", rising), ("falling", falling)):
+            intervals = np.diff(instants)
+            worst = intervals[np.argmax(np.abs(intervals - period))]
+            if abs(worst - period) > PERIOD_TOLERANCE * period:
+                raise DesignError(f"lo{phase} has a period of {worst * 1e12:.1f} ps between {edge} edges, "
+                                  f"not {period * 1e12:.1f} ps within {PERIOD_TOLERANCE:.1%}")
+        rises.append(rising)
+        falls.append(falling)
+
+    # the rising edges take the phases in turn
+    order = np.concatenate([np.full(LO_PERIODS, phase) for phase in range(PHASES)])
+    order = order[np.argsort(np.concatenate(rises), kind="stable")]
+    wrong = np.flatnonzero(np.diff(order) % PHASES != 1)
+    if wrong.size:
+        raise DesignError(f"lo{order[wrong[0] + 1]} rises after lo{order[wrong[0]]}; "
+                          "the phases must rise in the order lo0, lo1, lo2, lo3")
+
+    duties, gaps = [], []
+    for phase in range(PHASES):
+        rising, falling = rises[phase], falls[phase]
+        # each rise with the fall that ends its pulse, where that lies in the record
+        ends = np.searchsorted(falling, rising, side="right")
+        whole = ends < falling.size
+        starts, stops = rising[whole], falling[ends[whole]]
+        duty = (stops - starts) / period
+        outside = duty[(duty < DUTY_RANGE[0]) | (duty > DUTY_RANGE[1])]
+        if outside.size:
+            raise DesignError(f"lo{phase} has a duty of {outside[0]:.1%}, outside {DUTY_RANGE[0]:.0%} "
+                              f"to {DUTY_RANGE[1]:.0%}")
+        duties.append(float(np.mean(duty)))
+        following = rises[(phase + 1) % PHASES]
+        nexts = np.searchsorted(following, starts, side="right")
+        paired = nexts < following.size
+        gaps.extend(following[nexts[paired]] - stops[paired])
+    if not gaps:
+        raise DesignError("the lo record holds no pulse followed by the next phase's rise")
+
+    lags = [phase_lag(phasor(time, columns[name], LO)) for name in LO_OUTPUTS]
+    errors = [wrapped(lags[(phase + 1) % PHASES] - lags[phase] - 360 / PHASES) for phase in range(PHASES)]
+    delivered = [np.maximum(-columns[name], 0.0) for name in CLOCK_SOURCES]
+    power = vdd * (mean(time, -columns[LO_SUPPLY]) + sum(mean(time, current) for current in delivered))
+    return {
+        "gap_ps": min(gaps) * 1e12,
+        **{f"duty_pct_{phase}": 100 * duty for phase, duty in enumerate(duties)},
+        "lo_phase_error_deg": max(errors, key=abs),
+        "power_uw": power * 1e6,
+    }
+
+
+def lo_report(folder, vdd):
+    """The lines that the lo bench's post-script prints, from the record in folder."""
+    where = f"the lo bench in {folder}"
+    time, columns = read_record(Path(folder) / LO_RECORD, LO_VECTORS, where)
+    figures = lo_figures(time, columns, vdd)
+    return [f"{name} = {value:.6g}" for name, value in figures.items()]
+
+
 def supply(text):
     try:
         value = float(text)
@@ -204,17 +375,25 @@ def main(argv=None):
     post = commands.add_parser("path", help="print the path bench's figures from a run's folder")
     post.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     post.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
+    lo_parameters = commands.add_parser("lo-parameters", help="write the lo bench's .param file for a design")
+    lo_parameters.add_argument("design")
+    lo_parameters.add_argument("out")
+    lo_post = commands.add_parser("lo", help="print the lo bench's figures from a run's folder")
+    lo_post.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    lo_post.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
     arguments = parser.parse_args(argv)
+    writers = {"parameters": write_path_parameters, "lo-parameters": write_lo_parameters}
+    reports = {"path": path_report, "lo": lo_report}
 
     def work():
-        if arguments.what == "parameters":
-            print(f"wrote {write_path_parameters(arguments.design, arguments.out)}")
+        if arguments.what in writers:
+            print(f"wrote {writers[arguments.what](arguments.design, arguments.out)}")
             return
         if arguments.folder is None:
-            raise DesignError("the path post-script needs a run folder, or $SIGNOFF_DIR")
+            raise DesignError(f"the {arguments.what} post-script needs a run folder, or $SIGNOFF_DIR")
         if arguments.vdd is None:
-            raise DesignError("the path post-script needs --vdd, or $SIGNOFF_VDD")
-        print("\n".join(path_report(arguments.folder, supply(arguments.vdd))))
+            raise DesignError(f"the {arguments.what} post-script needs --vdd, or $SIGNOFF_VDD")
+        print("\n".join(reports[arguments.what](arguments.folder, supply(arguments.vdd))))
 
     return command(work)
 

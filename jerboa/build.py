@@ -12,7 +12,7 @@ from jerboa.layout import mixer
 CELLS = ("jerboa_mixer",)
 DRAWERS = {"jerboa_mixer": mixer.draw}
 # cells with a netlist and no layout yet, each written when the design holds its table
-SCHEMATICS = {"jerboa_tia": "tia"}
+SCHEMATICS = {"jerboa_tia": "tia", "jerboa_lo": "lo"}
 
 
 def build(design_path, out, kit_name=None):

@@ -44,6 +44,34 @@ TIA_KEYS = {
     "shifter_pfet_length": float,
 }
 CODES = 8
+# um, pF and V; every stage is an inverter or gate of lvt devices at nfet_length and pfet_length,
+# and the driver widths grow by driver_taper per stage from the first
+LO_KEYS = {
+    "nfet_length": float,
+    "pfet_length": float,
+    "clock_nfet_width": float,
+    "clock_pfet_width": float,
+    "couple_nfet_width": float,
+    "couple_pfet_width": float,
+    "latch_nfet_width": float,
+    "latch_pfet_width": float,
+    "buffer_nfet_width": float,
+    "buffer_pfet_width": float,
+    "buffer_taper": float,
+    "nor_nfet_width": float,
+    "nor_pfet_width": float,
+    "driver_stages": int,
+    "driver_nfet_width": float,
+    "driver_pfet_width": float,
+    "driver_taper": float,
+    "pump_nfet_width": float,
+    "pump_pfet_width": float,
+    "cc": float,
+    "rb_width": float,
+    "rb_length": float,
+    "vb": float,
+}
+
 # parts on the board in front of the rf pin: Lin in nH with its quality factor, the DC block in pF
 BOARD_KEYS = {"lin": float, "lin_q": float, "dc_block": float}
 # switch gate levels in V over the baseband level, until the LO sizer owns them
@@ -105,7 +133,7 @@ def load(path):
     """Reads and checks a design file; every size is present, numeric and in range."""
     path = Path(path)
     data = read(path)
-    unknown = sorted(set(data) - {"mixer", "tia", "board", "drive", *RECORDS})
+    unknown = sorted(set(data) - {"mixer", "tia", "board", "drive", "lo", *RECORDS})
     if unknown:
         raise DesignError(f"design file {path}: unknown table(s) {', '.join(unknown)}")
     sizes = section(path, data, "mixer", MIXER_KEYS)
@@ -134,6 +162,14 @@ def load(path):
             if value <= 0:
                 raise DesignError(f"design file {path}: [board] {key} must be positive, not {value}")
         design["board"] = board
+    lo = section(path, data, "lo", LO_KEYS, optional=True)
+    if lo is not None:
+        for key, value in lo.items():
+            if value <= 0:
+                raise DesignError(f"design file {path}: [lo] {key} must be positive, not {value}")
+        if lo["driver_stages"] % 2:
+            raise DesignError(f"design file {path}: [lo] driver_stages must be even, so lo_k keeps the NOR's sense")
+        design["lo"] = lo
     drive = section(path, data, "drive", DRIVE_KEYS, optional=True)
     if drive is not None:
         if not drive["gate_low"] < drive["gate_high"]:

@@ -1,5 +1,6 @@
 """SPICE netlists from jinja2 templates, one .subckt per cell."""
 
+import math
 from pathlib import Path
 
 import jinja2
@@ -116,4 +117,81 @@ def tia(design, kit):
     )
 
 
-WRITERS = {"jerboa_mixer": mixer, "jerboa_tia": tia}
+# Each LO device is split into the fewest fingers of at most this width, as the device tables
+# are, and its finger width rounds to the 5 nm grid, so a tapered stage may differ from
+# first width times taper by a few nm.
+WIDEST_FINGER = 5.0
+# The latch keepers are clocked, so they never fight the latch, and only hold its nodes between
+# clock edges. At the narrowest finger they add the least load to the divider, whose speed at
+# ss_cold is set by the load that its nodes put on each other.
+KEEPER_WIDTH = NARROWEST_FINGER
+
+
+def lo_fet(name, kind, width, length):
+    fingers = max(1, math.ceil(width / WIDEST_FINGER - 1e-9))
+    finger = snap(width / fingers)
+    if finger < NARROWEST_FINGER - 1e-9:
+        raise DesignError(f"[lo] {name}: a finger of {width / fingers:.3f} um is under the kit's {NARROWEST_FINGER} um")
+    if length < SHORTEST[kind] - 1e-9:
+        raise DesignError(f"[lo] {name}: L = {length} um is under the {SHORTEST[kind]} um of the kit's lvt {kind}")
+    if abs(snap(length) - length) > 1e-9:
+        raise DesignError(f"[lo] {name}: length {length} um must lie on the 5 nm grid")
+    return {"width": number(finger * fingers), "length": number(length), "fingers": fingers}
+
+
+def lo_inverter(sizes, name, scale=1.0):
+    """Both devices of an inverter or gate of [lo], its widths name_nfet_width and name_pfet_width times scale."""
+    return {kind[0]: lo_fet(f"{name}_{kind}", kind, sizes[f"{name}_{kind}_width"] * scale, sizes[f"{kind}_length"])
+            for kind in ("nfet", "pfet")}
+
+
+def lo_phase(index, stages):
+    """Nets of phase index: the divider nodes it reads, its driver chain, and its pump output."""
+    pump = {0: "pump_p", 2: "pump_n"}.get(index)
+    return {
+        "index": index,
+        "next": (index + 1) % 4,
+        "opposite": (index + 2) % 4,
+        # the latch of d0 and d2 is transparent while clock_p is high, that of d1 and d3 while clock_n is
+        "clock": "pn"[index % 2],
+        "clock_bar": "np"[index % 2],
+        "starts": (index + 2) % 4,
+        "ends": (index + 1) % 4,
+        "driver_nodes": [f"nor{index}"] + [f"drive{index}_{stage}" for stage in range(1, stages)] + [f"lo{index}"],
+        "pump": pump,
+        "pump_inverted": f"{pump}_inverted" if pump else f"pump_dummy{index}",
+    }
+
+
+def lo(design, kit):
+    if "lo" not in design:
+        raise DesignError(f"design {Path(design['source']).name} has no [lo] table, so jerboa_lo cannot be written")
+    sizes = design["lo"]
+    stages = sizes["driver_stages"]
+    if stages < 2 or stages % 2:
+        raise DesignError(f"[lo] driver_stages must be a positive even count, not {stages}")
+    if sizes["rb_width"] < NARROWEST_RESISTOR - 1e-9:
+        raise DesignError(f"[lo] rb_width of {sizes['rb_width']} um is under the kit's {NARROWEST_RESISTOR} um")
+    return environment().get_template("jerboa_lo.spice").render(
+        source=Path(design["source"]).name,
+        nfet=DEVICES["nfet_lvt"],
+        pfet=DEVICES["pfet_lvt"],
+        mim=DEVICES["mim"],
+        xhigh=RESISTORS["xhigh"],
+        clock=lo_inverter(sizes, "clock"),
+        couple=lo_inverter(sizes, "couple"),
+        latch=lo_inverter(sizes, "latch"),
+        keeper={kind[0]: lo_fet(f"keeper_{kind}", kind, KEEPER_WIDTH, sizes[f"{kind}_length"])
+                for kind in ("nfet", "pfet")},
+        buffer_first=lo_inverter(sizes, "buffer"),
+        buffer_second=lo_inverter(sizes, "buffer", sizes["buffer_taper"]),
+        nor=lo_inverter(sizes, "nor"),
+        drivers=[lo_inverter(sizes, "driver", sizes["driver_taper"] ** stage) for stage in range(stages)],
+        pump=lo_inverter(sizes, "pump"),
+        phases=[lo_phase(index, stages) for index in range(4)],
+        cc_side=number(mim_size(sizes["cc"] * 1000, kit)),
+        rb={"width": number(sizes["rb_width"]), "length": number(sizes["rb_length"])},
+    )
+
+
+WRITERS = {"jerboa_mixer": mixer, "jerboa_tia": tia, "jerboa_lo": lo}

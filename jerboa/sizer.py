@@ -30,6 +30,8 @@ FIELDS = {
             "coupling": float, "highpass": float, "rbias_noise": float, "rbias_width": float, "rf_width": float,
             "rf_unit": float, "switch_share": float, "switch_length": float, "shifter_nfet": list,
             "shifter_pfet": list},
+    "lo": {**{key: float for key in design.LO_KEYS if key not in ("cc", "rb_width", "rb_length", "vb")},
+           "driver_stages": float, "wiring": float, "rb_settling": float, "delay_sigma": float},
 }
 # the limits of the specification that the sizer closes
 ROWS = ("s11", "gain", "nf", "power")
@@ -490,6 +492,115 @@ class Sizer:
         return candidate
 
 
+# the LO chain
+
+class LoSizer:
+    """The LO chain for the signal path's switches: Cc, Rb and Vb, its delay sigma and its power.
+
+    The stage sizes are the specification's, which divide at every corner with a positive gap;
+    sizing them for the path delay sigma of design review finding 4 is not done yet.
+    """
+
+    def __init__(self, spec, sizer, chosen):
+        self.spec, self.lo, self.sizer, self.chosen = spec, spec["lo"], sizer, chosen
+        self.typical = sizer.typical
+        self.period = 1 / sizer.f0
+        drive = spec["drive"]
+        self.coupling = (drive["gate_high"] - drive["gate_low"]) / self.typical.tables.vdd
+        if not 0 < self.coupling < 1:
+            raise DesignError("the gate's swing must be a share of VDD between 0 and 1")
+        if self.lo["driver_stages"] % 2 or self.lo["driver_stages"] < 2:
+            raise DesignError("the LO needs an even count of driver stages, so lo_k keeps the NOR's sense")
+        gate = self.gate(self.typical)
+        self.cc = gate * self.coupling / (1 - self.coupling)
+
+    def gate(self, corner):
+        return self.chosen.switch_width * self.sizer.per_um(corner, "gate", self.chosen.levels[corner.name])
+
+    def load(self, corner):
+        """Each lo net's load: Cc in series with the switch gate, and wiring; Cc follows the corner's MIM."""
+        scale = corner.passives.mim(30.0, 30.0) / self.typical.passives.mim(30.0, 30.0)
+        return model.series(self.cc * scale, self.gate(corner)) + self.lo["wiring"] * 1e-12
+
+    def stages(self, sizes):
+        """Every stage of one path as an inverter, from the clock input to lo_k.
+
+        A C2MOS latch's stacks and the NOR's series pfets are each taken as one device of half the width.
+        """
+        def inverter(nfet, pfet):
+            return model.Inverter((nfet, sizes["nfet_length"]), (pfet, sizes["pfet_length"]))
+
+        taper = sizes["buffer_taper"]
+        chain = {
+            "clock": inverter(sizes["clock_nfet_width"], sizes["clock_pfet_width"]),
+            "latch": inverter(sizes["latch_nfet_width"] / 2, sizes["latch_pfet_width"] / 2),
+            "first": inverter(sizes["buffer_nfet_width"], sizes["buffer_pfet_width"]),
+            "second": inverter(sizes["buffer_nfet_width"] * taper, sizes["buffer_pfet_width"] * taper),
+            "nor": inverter(sizes["nor_nfet_width"], sizes["nor_pfet_width"] / 2),
+            "couple": inverter(sizes["couple_nfet_width"], sizes["couple_pfet_width"]),
+            "pump": inverter(sizes["pump_nfet_width"], sizes["pump_pfet_width"]),
+        }
+        drivers = [inverter(sizes["driver_nfet_width"] * sizes["driver_taper"] ** index,
+                            sizes["driver_pfet_width"] * sizes["driver_taper"] ** index)
+                   for index in range(sizes["driver_stages"])]
+        path = [chain["clock"], chain["clock"], chain["latch"], chain["first"], chain["second"], chain["nor"],
+                *drivers]
+        return chain, drivers, path
+
+    def size(self):
+        lo, typical = self.lo, self.typical
+        sizes = {key: lo[key] for key in design.LO_KEYS if key in lo}
+        sizes["driver_stages"] = int(lo["driver_stages"])
+        rb = lo["rb_settling"] * self.period / (self.cc + self.gate(typical))
+        width = self.spec["tia"]["rbias_width"]
+        head = typical.passives.xhigh_po(width, 0.0)
+        drive = self.spec["drive"]
+        swing = drive["gate_high"] - drive["gate_low"]
+        sizes.update({
+            "cc": self.cc * 1e12, "rb_width": width,
+            "rb_length": math.ceil((rb - head) / (typical.passives.xhigh_po(width, 1.0) - head) / 0.005) * 0.005,
+            # the gate's mean sits at Vb, a quarter of the period high
+            "vb": self.chosen.levels["tt"] + drive["gate_high"] - 0.75 * swing,
+        })
+        _, _, path = self.stages(sizes)
+        self.path_sigma = max(model.delay_sigma(typical.tables, path, self.load(typical)).values())
+        return sizes
+
+    def power(self, sizes, corner):
+        """C V^2 f of every node of the chain at a corner, in uW per block; short-circuit current left out."""
+        tables, vdd = corner.tables, corner.tables.vdd
+        f_lo, f_clock = self.sizer.f0, 2 * self.sizer.f0
+        chain, drivers, _ = self.stages(sizes)
+
+        def gate(stage):
+            return model.input_capacitance(tables, stage, vdd)
+
+        def drain(stage):
+            half = vdd / 2
+            return sum(width * (tables.lookup(device, "cdb", length, half, half)
+                                + tables.lookup(device, "cgd", length, half, half))
+                       for device, (width, length) in (("nfet", stage.nfet), ("pfet", stage.pfet)))
+
+        energy = vdd ** 2
+        rows = {
+            # each clock source charges its inverter's input once a period
+            "clock inputs": 2 * gate(chain["clock"]) * energy * f_clock,
+            "clock buffers": 2 * (gate(chain["clock"]) + gate(chain["couple"]) + 2 * drain(chain["clock"])
+                                  + drain(chain["couple"]) + 4 * gate(chain["latch"])) * energy * f_clock,
+            "divider": 4 * (2 * gate(chain["latch"]) + gate(chain["first"]) + 2 * drain(chain["latch"]))
+            * energy * f_lo,
+            "divider buffers": 4 * (gate(chain["second"]) + drain(chain["first"]) + drain(chain["second"])
+                                    + 2 * gate(chain["nor"]) + gate(chain["pump"])) * energy * f_lo,
+            "gating": 4 * (gate(drivers[0]) + drain(chain["nor"])) * energy * f_lo,
+            "drivers": 4 * sum(drain(stage) + (gate(drivers[index + 1]) if index + 1 < len(drivers) else 0.0)
+                               for index, stage in enumerate(drivers)) * energy * f_lo,
+            "gates": 4 * self.load(corner) * energy * f_lo,
+        }
+        rb = corner.passives.xhigh_po(sizes["rb_width"], sizes["rb_length"])
+        rows["rb"] = 4 * model.bias_power(self.coupling * vdd, rb, 0.25)
+        return {name: value * 1e6 for name, value in rows.items()}
+
+
 # the design file
 
 def rounded(value, digits=6):
@@ -556,6 +667,15 @@ def size(spec, corners):
     }
     predicted = predictions(sizer, chosen, sizes["tia"], unit)
     check(spec, predicted)
+    lo = LoSizer(spec, sizer, chosen)
+    sizes["lo"] = lo.size()
+    for corner in corners:
+        figures = predicted[corner.name]
+        figures["lo_power_uw"] = lo.power(sizes["lo"], corner)
+        # the LO's own estimate in place of its reserve; the sizer's closure still holds the reserve
+        figures["total_with_lo_uw"] = figures["power_uw"]["total"] - figures["power_uw"]["lo other"] \
+            - figures["power_uw"]["lo gates"] + sum(figures["lo_power_uw"].values())
+    predicted["tt"]["lo_path_sigma_ps"] = lo.path_sigma * 1e12
     return rounded(sizes), rounded(predicted, 4)
 
 
@@ -647,6 +767,11 @@ def report(predicted):
         rows.append([label, *(f"{predicted[name][key]:.3g}" if key in predicted[name] else "" for name in names)])
     for block in ("tia", "lo gates", "lo other", "bias", "total"):
         rows.append([f"power, {block} (uW)", *(f"{predicted[name]['power_uw'][block]:.1f}" for name in names)])
+    if all("lo_power_uw" in predicted[name] for name in names):
+        rows.append(["LO estimate, all stages (uW)",
+                     *(f"{sum(predicted[name]['lo_power_uw'].values()):.1f}" for name in names)])
+        rows.append(["total with the LO estimate (uW)",
+                     *(f"{predicted[name]['total_with_lo_uw']:.1f}" for name in names)])
     return devices.rst_table(["figure", *names], rows)
 
 

@@ -1,3 +1,4 @@
+import copy
 import os
 
 # numpy's BLAS runs one thread, as ngspice does; the sizer's small matrices only lose by more
@@ -15,3 +16,10 @@ def sized_design(tmp_path_factory):
     out = tmp_path_factory.mktemp("sized") / "jerboa_rx.json"
     assert sizer.main(["--specification", str(sizer.SPECIFICATION), "--out", str(out)]) == 0
     return out
+
+
+def altered(design, table, **sizes):
+    """A deep copy of a loaded design with some sizes of one table changed."""
+    changed = copy.deepcopy(design)
+    changed[table].update(sizes)
+    return changed

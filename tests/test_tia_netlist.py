@@ -1,4 +1,3 @@
-import copy
 import math
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -7,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import altered
 from jerboa import DesignError, design, devices, model, pdk, read_toml, spice
 from jerboa.layout.capacitor import mim_size
 from jerboa.netlist import RESISTORS, SEGMENTS, WRITERS, number
@@ -248,9 +248,7 @@ def test_shifter_sizes(netlist, sized):
 # the writer's own checks
 
 def changed(sized, **sizes):
-    altered = copy.deepcopy(sized)
-    altered["tia"].update(sizes)
-    return altered
+    return altered(sized, "tia", **sizes)
 
 
 @pytest.mark.parametrize("sizes, message", [
