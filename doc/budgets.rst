@@ -121,12 +121,17 @@ Whole runs
    * - ``.ci/run``, 8 cores, clean clone of 413f83e
      - 4 min 34 s
      - 25 min
+   * - ``.ci/run``, 8 cores, clean clone of 3f29b54
+     - 6 min 53 s
+     - 25 min
 
 At e538b4f the pytest suite took 69 s on 8 cores and 80 s on two. At 36e7948,
 with the equation model's tests and their ngspice benches, it took 86 s on 8
 cores, and 103 s at 48c8378 while ``make study-mixer-sweep`` ran beside it. At
 413f83e, with the sizer, the TIA netlist and the path post-script, it took
-180 s in CI, and the sizer ran in 15.2 s there before the build.
+180 s in CI, and the sizer ran in 15.2 s there before the build. At 3f29b54,
+with the LO netlist's corner runs and the fault's own check, it took 282 s in
+CI.
 tests/test_devices.py alone took 24 s on 8 cores in the working tree of that
 commit, most of it in its second simulations and the repeated mismatch run.
 
