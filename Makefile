@@ -13,7 +13,7 @@ SHELL := bash
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all install size sizer-report views tables plots model-example test check check-guard budgets study-clock-power study-mixer-sweep study-table-accuracy clean
+.PHONY: all install size sizer-report views tables plots model-example test check check-guard budgets study-clock-power study-mixer-sweep study-table-accuracy study-lo-sizes clean
 
 all: views
 
@@ -82,6 +82,10 @@ study-table-accuracy: tables
 # the sizings of tests/cases/mixer_sizings.txt through DRC, LVS and extraction
 study-mixer-sweep: install
 	benches/study/mixer_sweep.sh $(PYTHON) tests/cases/mixer_sizings.txt build/study/mixer_sweep
+
+# the LO power and mismatch study of doc/lo.rst, about 40 minutes on 8 cores
+study-lo-sizes: install tables
+	$(PYTHON) benches/study/lo_sizes.py tests/cases/lo_sizes.txt build/study/lo_sizes
 
 clean:
 	rm -rf build

@@ -214,3 +214,84 @@ The gate figures are the fundamentals of the gate voltages, not of the drive
 above each switch's turn-on level that the iq row asks for, and signoff does
 not judge the iq row from this bench, whose cells are jerboa_lo and
 jerboa_mixer rather than jerboa_rx.
+
+Study of the stage sizes
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make study-lo-sizes`` takes each candidate of tests/cases/lo_sizes.txt
+through ``make size views lo-corners`` in a copy of the project, and through
+the 30 mismatch samples where the candidate passes every corner and is marked
+for them. The figures below come from the same procedure run by hand in a
+scratch copy of commit 8a53b43, before the procedure was committed. Its candidate
+c3 was run again with the committed script and gave the same figures.
+
+.. list-table:: Candidates that pass every corner
+   :header-rows: 1
+
+   * - candidate
+     - least gap (ps)
+     - duty (%)
+     - power at tt / ff_hot (uW)
+     - I/Q mean / sigma (deg)
+     - least gap over the samples (ps)
+   * - present sizes
+     - 36.1
+     - 17.1 to 23.5
+     - 266.8 / 332.6
+     - -0.39 / 1.99
+     - 22.6
+   * - c4, smaller stages
+     - 3.0
+     - 18.4 to 24.9
+     - 200.7 / 248.6
+     - -0.59 / 2.41
+     - -10.7
+   * - c9, smaller stages
+     - 5.0
+     - 15.1 to 24.9
+     - 173.5 / 214.5
+     - -0.50 / 2.38
+     - 4.5
+   * - c13, c9 times 1.3
+     - 15.5
+     - 15.9 to 24.4
+     - 209.9 / 259.1
+     - -0.37 / 2.03
+     - 1.1
+   * - c15, c9 times 1.8
+     - 15.3
+     - 17.8 to 24.4
+     - 267.9 / 331.1
+     - -0.27 / 1.71
+     - -2.3
+   * - c10, present sizes times 2
+     - 32.6
+     - 20.8 to 23.6
+     - 471.2 / 585.8
+     - -0.19 / 1.28
+     - 6.7
+   * - c19, present sizes times 4
+     - 52.6
+     - 21.0 to 22.7
+     - 873.1 / 1089.5
+     - -0.13 / 0.89
+     - 28.1
+
+Eleven candidates failed a corner. Two with larger buffers or latch nfets
+overlapped or did not divide, and nine between 196 and 220 uW at ff_hot
+mis-divided at ss_cold, fell under 15% duty at the cold corners or overlapped
+at ff_hot. c3, with larger drivers, passed every corner with a 6.6 ps gap at
+ff_hot and was not run under mismatch. tests/cases/lo_sizes.txt lists them
+all. Over the passing candidates the I/Q sigma times the square root of the
+ff_hot power less 72 uW (the gates through Cc and Rb) stays near
+28 degrees sqrt(uW), within 3% for c9, c13, c15, c10 and c19. Meeting the
+iq_phase row needs a sigma near 0.9 degrees, which c19 reaches at 1.09 mW,
+while the LO's share of the 400 uW row is about 200 uW, where the best to
+expect is about 2.5 degrees. The gap also narrows the choice: it must stay
+positive at ff_hot and under about 230 ps at the cold corners for a 15% duty,
+and its spread over the corners grows from 34 ps at four times the present
+area to about 260 ps below 200 uW.
+
+So this topology at 1.0 V cannot meet both the power row and the iq_phase row.
+The two rows stay on the pending list with the best figures found, and the
+plan's LO generation needs a review before the LO sizer can close them.

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from jerboa import DesignError, command, design
-from jerboa.devices import read_columns
+from jerboa.devices import read_columns, read_printed
 
 # Span and steps must agree to this share of one sample step.
 GRID_TOLERANCE = 1e-3
@@ -356,6 +356,31 @@ def lo_report(folder, vdd):
     return [f"{name} = {value:.6g}" for name, value in figures.items()]
 
 
+def iq_error(time, columns, names=LO_OUTPUTS):
+    """I/Q phase error in degrees from the fundamentals of phase 0 - phase 2 and phase 1 - phase 3."""
+    in_phase = phasor(time, columns[names[0]] - columns[names[2]], LO)
+    quadrature = phasor(time, columns[names[1]] - columns[names[3]], LO)
+    return wrapped(phase_lag(quadrature) - phase_lag(in_phase) - 90)
+
+
+def mismatch_summary(folder):
+    """Mean and sigma of the I/Q error and the least gap over the samples of a signoff sim run."""
+    records = sorted(Path(folder).glob("spec/lo/*_sample_*/" + LO_RECORD))
+    if len(records) < 2:
+        raise DesignError(f"{folder} holds {len(records)} mismatch samples of the lo bench, not two or more")
+    errors, gaps = [], []
+    for record in records:
+        where = f"the lo bench sample in {record.parent}"
+        time, columns = read_record(record, LO_VECTORS, where)
+        errors.append(iq_error(time, columns))
+        printed = read_printed(record.parent / "post.log", where)
+        if "gap_ps" not in printed:
+            raise DesignError(f"{where} printed no gap_ps")
+        gaps.append(printed["gap_ps"])
+    return {"samples": len(errors), "iq_mean_deg": float(np.mean(errors)),
+            "iq_sigma_deg": float(np.std(errors, ddof=1)), "least_gap_ps": min(gaps)}
+
+
 def supply(text):
     try:
         value = float(text)
@@ -381,11 +406,16 @@ def main(argv=None):
     lo_post = commands.add_parser("lo", help="print the lo bench's figures from a run's folder")
     lo_post.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     lo_post.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
+    mismatch = commands.add_parser("iq", help="print the I/Q error over the mismatch samples of a signoff sim run")
+    mismatch.add_argument("folder")
     arguments = parser.parse_args(argv)
     writers = {"parameters": write_path_parameters, "lo-parameters": write_lo_parameters}
     reports = {"path": path_report, "lo": lo_report}
 
     def work():
+        if arguments.what == "iq":
+            print("\n".join(f"{name} = {value:.6g}" for name, value in mismatch_summary(arguments.folder).items()))
+            return
         if arguments.what in writers:
             print(f"wrote {writers[arguments.what](arguments.design, arguments.out)}")
             return

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jerboa import DesignError, benches, design, spice
+from jerboa import benches, design, spice
 
 CASES = Path(__file__).parent / "cases"
 DECK = Path(__file__).parent.parent / "benches" / "lo.spice"
@@ -334,3 +334,34 @@ def test_deck_records_the_vectors_the_post_reads():
     assert recorded.group(2).split() == ["time", *benches.LO_VECTORS]
     assert re.search(r"(?m)^xlo clk_p clk_n vb g0 g1 g2 g3 lo0 lo1 lo2 lo3 pump_p pump_n lovdd 0 jerboa_lo$", text)
     assert re.search(r"(?m)^xmixer rf g0 g1 g2 g3 bb0 bb1 bb2 bb3 0 jerboa_mixer$", text)
+
+
+# I/Q error over mismatch samples
+
+def mismatch_folder(tmp_path, capsys, skews):
+    """A signoff sim folder with one sample per skew of lo1, each with its record and its post's output."""
+    for index, skew in enumerate(skews, start=1):
+        sample = tmp_path / "spec" / "lo" / f"tt_sample_{index}"
+        sample.mkdir(parents=True)
+        write_record(sample, four_phases(record_time(), delays=(0.0, skew, 0.0, 0.0)))
+        (sample / "post.log").write_text("\n".join(benches.lo_report(sample, VDD)) + "\n")
+    return tmp_path
+
+
+def test_iq_error_is_half_a_lone_skew(tmp_path, capsys):
+    # Delaying lo1 alone turns Q = lo1 - lo3 by half the delay. Edges sampled at 9 ps read a
+    # shift of a few ps up to 0.04 degrees off, so the skews here are larger.
+    skew = 20 * PS
+    summary = benches.mismatch_summary(mismatch_folder(tmp_path, capsys, [skew, -skew, 2 * skew]))
+    degrees = 360 * skew * benches.LO
+    assert summary["samples"] == 3
+    assert summary["iq_mean_deg"] == pytest.approx(degrees * 2 / 3 / 2, abs=0.05)
+    assert summary["iq_sigma_deg"] == pytest.approx(np.std([degrees / 2, -degrees / 2, degrees], ddof=1), abs=0.05)
+
+
+def test_mismatch_summary_needs_samples(tmp_path, capsys):
+    with pytest.raises(benches.DesignError, match="holds 0 mismatch samples"):
+        benches.mismatch_summary(tmp_path)
+    mismatch_folder(tmp_path, capsys, [PS])
+    with pytest.raises(benches.DesignError, match="holds 1 mismatch samples"):
+        benches.mismatch_summary(tmp_path)
