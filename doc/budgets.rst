@@ -124,6 +124,9 @@ Whole runs
    * - ``.ci/run``, 8 cores, clean clone of 3f29b54
      - 6 min 53 s
      - 25 min
+   * - ``.ci/run``, 8 cores, clean clone of 6864fff
+     - 5 min 45 s
+     - 25 min
 
 At e538b4f the pytest suite took 69 s on 8 cores and 80 s on two. At 36e7948,
 with the equation model's tests and their ngspice benches, it took 86 s on 8

@@ -165,3 +165,25 @@ averages over ten whole periods at tt. Its results are below.
 
 The 15 fF result equals C VDD^2 f = 12.99 uW, so the net average would hide
 about 26 uW over the two clock pins.
+
+Findings of the project's own runs
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 12
+     - At 1.0 V the LO generation of the plan cannot meet both the power row
+       and the iq_phase row. Its I/Q sigma falls only as the square root of
+       its power: 2.0 degrees at 333 uW and 0.89 degrees at 1.09 mW at
+       ff_hot, where about 200 uW is its share of the 400 uW row.
+     - fatal
+     - none yet; the plan's LO generation needs a review
+     - ``make study-lo-sizes`` and the lo bench under mismatch (doc/lo.rst);
+       the rows miss:lo:power and miss:lo:iq_phase of the pending list

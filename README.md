@@ -38,6 +38,7 @@ make check    # installs, runs the tests, builds from source, runs signoff
 | `make model-example` | the worked example of doc/model.rst, from the model and the tables |
 | `make check-guard` | our guard-ring check on the built mixer |
 | `make budgets` | seconds of each check and CPU time of the whole `signoff run` of `make check`, from its report |
+| `make study-lo-sizes` | the LO power and mismatch study of doc/lo.rst, about 40 minutes on 8 cores |
 | `make study-clock-power` | the clock-input power study of doc/design_review.rst |
 | `make clean` | removes build/ |
 
