@@ -85,12 +85,20 @@ SUPPLY = "i(vtia)"
 PATH_VECTORS = [*PORT, *BASEBAND, *(name for pair in OUTPUTS.values() for name in pair), SUPPLY]
 
 
-def path_timing(settling=SETTLING, periods=1):
-    """Step, start and stop of the transient; samples fall half a step off the switching instants."""
+def timing(settling, periods, steps):
+    """Step, start and stop of a record of whole LO periods after a settling count of them.
+
+    The samples fall half a step off the LO's edges, where the switched nodes step.
+    """
     period = 1 / LO
-    step = period / STEPS
+    step = period / steps
     start = settling * period + step / 2
-    return {"step": step, "start": start, "stop": start + periods * IF_PERIODS * period}
+    return {"step": step, "start": start, "stop": start + periods * period}
+
+
+def path_timing(settling=SETTLING, periods=1):
+    """The path bench's record: whole IF periods."""
+    return timing(settling, periods * IF_PERIODS, STEPS)
 
 
 def path_parameters(sizes):
@@ -210,11 +218,8 @@ LO_VECTORS = [*LO_OUTPUTS, *LO_GATES, LO_SUPPLY, *CLOCK_SOURCES]
 
 
 def lo_timing(settling=LO_SETTLING, periods=LO_PERIODS):
-    """Step, start and stop of the lo bench's record, half a step off the clock's edges."""
-    period = 1 / LO
-    step = period / LO_STEPS
-    start = settling * period + step / 2
-    return {"step": step, "start": start, "stop": start + periods * period}
+    """The lo bench's record: whole LO periods."""
+    return timing(settling, periods, LO_STEPS)
 
 
 def baseband_level(data, where):
@@ -394,18 +399,14 @@ def supply(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jerboa.benches")
     commands = parser.add_subparsers(dest="what", required=True)
-    parameters = commands.add_parser("parameters", help="write the path bench's .param file for a design")
-    parameters.add_argument("design")
-    parameters.add_argument("out")
-    post = commands.add_parser("path", help="print the path bench's figures from a run's folder")
-    post.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
-    post.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
-    lo_parameters = commands.add_parser("lo-parameters", help="write the lo bench's .param file for a design")
-    lo_parameters.add_argument("design")
-    lo_parameters.add_argument("out")
-    lo_post = commands.add_parser("lo", help="print the lo bench's figures from a run's folder")
-    lo_post.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
-    lo_post.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
+    for name, bench in (("parameters", "path"), ("lo-parameters", "lo")):
+        writer = commands.add_parser(name, help=f"write the {bench} bench's .param file for a design")
+        writer.add_argument("design")
+        writer.add_argument("out")
+    for bench in ("path", "lo"):
+        post = commands.add_parser(bench, help=f"print the {bench} bench's figures from a run's folder")
+        post.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+        post.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
     mismatch = commands.add_parser("iq", help="print the I/Q error over the mismatch samples of a signoff sim run")
     mismatch.add_argument("folder")
     arguments = parser.parse_args(argv)

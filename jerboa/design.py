@@ -129,6 +129,14 @@ def section(path, data, name, keys, optional=False):
     return sizes
 
 
+def positive(path, name, sizes, allowed=()):
+    """Every size of a table above zero, but for the keys allowed to be zero."""
+    for key, value in sizes.items():
+        if value <= 0 and key not in allowed:
+            raise DesignError(f"design file {path}: [{name}] {key} must be positive, not {value}")
+    return sizes
+
+
 def load(path):
     """Reads and checks a design file; every size is present, numeric and in range."""
     path = Path(path)
@@ -136,10 +144,7 @@ def load(path):
     unknown = sorted(set(data) - {"mixer", "tia", "board", "drive", "lo", *RECORDS})
     if unknown:
         raise DesignError(f"design file {path}: unknown table(s) {', '.join(unknown)}")
-    sizes = section(path, data, "mixer", MIXER_KEYS)
-    for key, value in sizes.items():
-        if value <= 0 and key != "cin_parasitic":
-            raise DesignError(f"design file {path}: [mixer] {key} must be positive, not {value}")
+    sizes = positive(path, "mixer", section(path, data, "mixer", MIXER_KEYS), ("cin_parasitic",))
     if sizes["cin_units"] != RF_UNITS:
         raise DesignError(
             f"design file {path}: [mixer] cin_units must be {RF_UNITS}, one rf capacitor unit in each arm "
@@ -150,23 +155,16 @@ def load(path):
     design = {"mixer": sizes, "source": str(path)}
     tia = section(path, data, "tia", TIA_KEYS, optional=True)
     if tia is not None:
-        for key, value in tia.items():
-            if value <= 0 and key != "default_code":
-                raise DesignError(f"design file {path}: [tia] {key} must be positive, not {value}")
+        positive(path, "tia", tia, ("default_code",))
         if not 0 <= tia["default_code"] < CODES:
             raise DesignError(f"design file {path}: [tia] default_code must lie from 0 to {CODES - 1}")
         design["tia"] = tia
     board = section(path, data, "board", BOARD_KEYS, optional=True)
     if board is not None:
-        for key, value in board.items():
-            if value <= 0:
-                raise DesignError(f"design file {path}: [board] {key} must be positive, not {value}")
-        design["board"] = board
+        design["board"] = positive(path, "board", board)
     lo = section(path, data, "lo", LO_KEYS, optional=True)
     if lo is not None:
-        for key, value in lo.items():
-            if value <= 0:
-                raise DesignError(f"design file {path}: [lo] {key} must be positive, not {value}")
+        positive(path, "lo", lo)
         if lo["driver_stages"] % 2:
             raise DesignError(f"design file {path}: [lo] driver_stages must be even, so lo_k keeps the NOR's sense")
         design["lo"] = lo

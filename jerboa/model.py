@@ -481,6 +481,15 @@ def rising_root(function, target, low, high, what, steps=40):
 
 # LO chain
 
+def switch_gate_capacitance(tables, length, width, level, low, high, points=17):
+    """Gate capacitance in F of a switch averaged over its gate's swing from low to high over its source.
+
+    Source and drain sit at level, so the body is level below them.
+    """
+    steps = [low + (high - low) * index / (points - 1) for index in range(points)]
+    return width * sum(tables.lookup("nfet", "cgg", length, vgs, 0.0, level) for vgs in steps) / points
+
+
 def series(first, second):
     """Two capacitances in series, as Cc with the switch gate."""
     positive("capacitance", first)
@@ -876,10 +885,8 @@ def example(corner="tt", folder=None):
                      rlin=2 * math.pi * f0 * EXAMPLE["lin"] / EXAMPLE["lin_q"], rsource=EXAMPLE["rsource"])
     # gate charge over the gate's swing, source and drain at the baseband level
     swing = EXAMPLE["coupling"] * tables.vdd
-    steps = [EXAMPLE["gate_drive"] - swing * index / 16 for index in range(17)]
-    gate = sum(tables.lookup("nfet", "cgg", mixer["switch_length"], vgs, 0.0, point["vin"])
-               for vgs in steps) / len(steps)
-    gate *= mixer["switch_width"]
+    gate = switch_gate_capacitance(tables, mixer["switch_length"], mixer["switch_width"], point["vin"],
+                                   EXAMPLE["gate_drive"] - swing, EXAMPLE["gate_drive"])
     cc = gate * EXAMPLE["coupling"] / (1 - EXAMPLE["coupling"])
     quiet = TiaHalf(gmn=1e3, gmp=0.0, gdsn=1e-12, gdsp=1e-12, cgg_p=0.0, cp=0.0, rf=1e12)
     z_in = front.z_in(tone)

@@ -9,7 +9,7 @@ from jerboa import DesignError
 from jerboa.cells import mixer_geometry
 from jerboa.layout.capacitor import mim_size
 from jerboa.layout.draw import snap
-from jerboa.pdk import DEVICES
+from jerboa.pdk import DEVICES, NARROWEST_FINGER, NARROWEST_RESISTOR, SHORTEST
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -46,14 +46,7 @@ def mixer(design, kit):
 
 
 # poly resistors of the kit, not drawn by the mixer
-RESISTORS = {
-    "high": "sky130_fd_pr__res_high_po",
-    "xhigh": "sky130_fd_pr__res_xhigh_po",
-}
-# the kit models no narrower finger, and no lvt pfet shorter than 0.35 um
-SHORTEST = {"nfet": 0.15, "pfet": 0.35}
-NARROWEST_FINGER = 0.42
-NARROWEST_RESISTOR = 0.35
+RESISTORS = {"high": DEVICES["res_high"], "xhigh": DEVICES["res_xhigh"]}
 # units of RF_step in each switched segment, code bit k for segment k
 SEGMENTS = (1, 2, 4)
 

@@ -48,7 +48,14 @@ DEVICES = {
     "nfet_lvt": "sky130_fd_pr__nfet_01v8_lvt",
     "pfet_lvt": "sky130_fd_pr__pfet_01v8_lvt",
     "mim": "sky130_fd_pr__cap_mim_m3_1",
+    "res_high": "sky130_fd_pr__res_high_po",
+    "res_xhigh": "sky130_fd_pr__res_xhigh_po",
 }
+
+# the kit models no narrower finger, no lvt pfet shorter than 0.35 um and no narrower poly resistor
+NARROWEST_FINGER = 0.42
+SHORTEST = {"nfet": 0.15, "pfet": 0.35}
+NARROWEST_RESISTOR = 0.35
 
 # Design rules the generators draw to, in um, named as in the kit's rule deck.
 RULES = {
@@ -445,6 +452,16 @@ class Passives:
         delta = self.temp - 30
         body *= 1 + p["tc1sky130_fd_pr__res_generic_pobody"] * delta + p["tc2sky130_fd_pr__res_generic_pobody"] * delta ** 2
         return head + body
+
+    def high_po_length(self, w, resistance):
+        """Length in um of a res_high_po of w um with that resistance; the value is linear in l."""
+        head = self.high_po(w, 0.0)
+        return (resistance - head) / (self.high_po(w, 1.0) - head)
+
+    def xhigh_po_length(self, w, resistance):
+        """Length in um of a res_xhigh_po of w um with that resistance at zero bias, as ngspice has it."""
+        head = self.xhigh_po(w, 0.0)
+        return (resistance - head) / (self.xhigh_po(w, 1.0) - head)
 
     def xhigh_po(self, w, l, physical=False):
         """Resistance in ohm of one res_xhigh_po of w by l um, at zero bias.

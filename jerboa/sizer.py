@@ -37,8 +37,6 @@ FIELDS = {
 ROWS = ("s11", "gain", "nf", "power")
 # a long resistor whose ratio over the corners is that of its sheet
 REFERENCE_LENGTH = 100.0
-# points of the gate's swing over which its capacitance is averaged
-SWING_POINTS = 17
 
 
 # specification
@@ -83,8 +81,8 @@ def load_specification(path=SPECIFICATION, limits=devices.LIMITS):
     for table, key in (("tia", "shifter_nfet"), ("tia", "shifter_pfet")):
         if len(spec[table][key]) != 2 or min(spec[table][key]) <= 0:
             raise DesignError(f"specification {path}: [{table}] {key} must be a width and a length in um")
-    if spec["tia"]["pfet_length"] < 0.35:
-        raise DesignError(f"specification {path}: [tia] pfet_length must be at least 0.35 um")
+    if spec["tia"]["pfet_length"] < pdk.SHORTEST["pfet"]:
+        raise DesignError(f"specification {path}: [tia] pfet_length must be at least {pdk.SHORTEST['pfet']} um")
     if not 0 < spec["tia"]["coupling"] < 1:
         raise DesignError(f"specification {path}: [tia] coupling must lie between 0 and 1")
     spec["limits"] = limit_rows(limits)
@@ -205,10 +203,9 @@ def projected_current(spec, corner, typical, current, nfet, curves):
 
 def gate_capacitance(spec, corner, width, level):
     """Switch gate capacitance in F averaged over the gate's swing, source and drain at level."""
-    drive, length = spec["drive"], spec["mixer"]["switch_length"]
-    steps = [drive["gate_low"] + (drive["gate_high"] - drive["gate_low"]) * index / (SWING_POINTS - 1)
-             for index in range(SWING_POINTS)]
-    return width * sum(corner.tables.lookup("nfet", "cgg", length, vgs, 0.0, level) for vgs in steps) / SWING_POINTS
+    drive = spec["drive"]
+    return model.switch_gate_capacitance(corner.tables, spec["mixer"]["switch_length"], width, level,
+                                         drive["gate_low"], drive["gate_high"])
 
 
 def switch_resistance(spec, corner, width, level):
@@ -278,6 +275,9 @@ class Sizer:
                          / self.typical.passives.high_po(tia["rf_width"], self.unit_length) for corner in corners}
         self.rb_ratio = {corner.name: corner.passives.xhigh_po(tia["rbias_width"], REFERENCE_LENGTH)
                          / self.typical.passives.xhigh_po(tia["rbias_width"], REFERENCE_LENGTH) for corner in corners}
+        # the MIM parts of Cin and Cc follow each corner's capacitors
+        self.mim_ratio = {corner.name: corner.passives.mim(30.0, 30.0) / self.typical.passives.mim(30.0, 30.0)
+                          for corner in corners}
 
     # the TIA at one current
 
@@ -378,16 +378,16 @@ class Sizer:
             self.switches[key] = value
         return self.switches[key]
 
+    def rf_parasitic(self, corner, width, level):
+        """The switches' junctions and the wiring on the rf node, in F."""
+        return width * self.per_um(corner, "junction", level) + self.spec["mixer"]["rf_wiring"] * 1e-12
+
     def cin_at(self, corner, cin, width, levels):
         """The rf node's capacitance at a corner: the MIM part follows the corner's capacitors."""
-        typical, spec = self.typical, self.spec
-        fixed = width * self.per_um(typical, "junction", levels["tt"]) + spec["mixer"]["rf_wiring"] * 1e-12
-        mim = cin - fixed
+        mim = cin - self.rf_parasitic(self.typical, width, levels["tt"])
         if mim <= 0:
             raise DesignError(f"the switches' junctions alone exceed the {cin * 1e12:.2f} pF that the match needs")
-        scale = corner.passives.mim(30.0, 30.0) / typical.passives.mim(30.0, 30.0)
-        return mim * scale + width * self.per_um(corner, "junction", levels[corner.name]) \
-            + spec["mixer"]["rf_wiring"] * 1e-12
+        return mim * self.mim_ratio[corner.name] + self.rf_parasitic(corner, width, levels[corner.name])
 
     # figures
 
@@ -519,8 +519,8 @@ class LoSizer:
 
     def load(self, corner):
         """Each lo net's load: Cc in series with the switch gate, and wiring; Cc follows the corner's MIM."""
-        scale = corner.passives.mim(30.0, 30.0) / self.typical.passives.mim(30.0, 30.0)
-        return model.series(self.cc * scale, self.gate(corner)) + self.lo["wiring"] * 1e-12
+        return model.series(self.cc * self.sizer.mim_ratio[corner.name], self.gate(corner)) \
+            + self.lo["wiring"] * 1e-12
 
     def stages(self, sizes):
         """Every stage of one path as an inverter, from the clock input to lo_k.
@@ -553,12 +553,11 @@ class LoSizer:
         sizes["driver_stages"] = int(lo["driver_stages"])
         rb = lo["rb_settling"] * self.period / (self.cc + self.gate(typical))
         width = self.spec["tia"]["rbias_width"]
-        head = typical.passives.xhigh_po(width, 0.0)
         drive = self.spec["drive"]
         swing = drive["gate_high"] - drive["gate_low"]
         sizes.update({
             "cc": self.cc * 1e12, "rb_width": width,
-            "rb_length": math.ceil((rb - head) / (typical.passives.xhigh_po(width, 1.0) - head) / 0.005) * 0.005,
+            "rb_length": math.ceil(typical.passives.xhigh_po_length(width, rb) / 0.005) * 0.005,
             # the gate's mean sits at Vb, a quarter of the period high
             "vb": self.chosen.levels["tt"] + drive["gate_high"] - 0.75 * swing,
         })
@@ -616,9 +615,7 @@ def rounded(value, digits=6):
 def unit_length(spec, typical):
     """Length in um of a res_high_po feedback unit of the specification's resistance at tt."""
     tia = spec["tia"]
-    head = typical.passives.high_po(tia["rf_width"], 0.0)
-    per_um = typical.passives.high_po(tia["rf_width"], 1.0) - head
-    return math.ceil((tia["rf_unit"] - head) / per_um / 0.005 - 1e-9) * 0.005
+    return math.ceil(typical.passives.high_po_length(tia["rf_width"], tia["rf_unit"]) / 0.005 - 1e-9) * 0.005
 
 
 def feedback(spec, typical, length, rf_min, rf_default):
@@ -642,14 +639,12 @@ def size(spec, corners):
     rf_default = (min_units + code * step_units) * unit
     chosen = sizer.candidate(chosen.current, chosen.switch_width, rf_default)
     # bypass switches at the slowest corner and the lowest boost
-    worst = next(corner for corner in corners if corner.name == "ss_cold") if any(
-        corner.name == "ss_cold" for corner in corners) else typical
+    worst = next((corner for corner in corners if corner.name == "ss_cold"), typical)
     per_um = worst.tables.switch_resistance(spec["drive"]["vboost"], chosen.levels[worst.name],
                                             tia["switch_length"], 1.0)
     switch_width, switch_fingers = snapped(per_um / (tia["switch_share"] * step_units * unit), spec["mixer"]["finger"])
-    rbias_length = math.ceil((chosen.rbias - typical.passives.xhigh_po(tia["rbias_width"], 0.0)) / (
-        typical.passives.xhigh_po(tia["rbias_width"], 1.0) - typical.passives.xhigh_po(tia["rbias_width"], 0.0)))
-    fixed = junctions(spec, typical, chosen.switch_width, chosen.levels["tt"]) + spec["mixer"]["rf_wiring"] * 1e-12
+    rbias_length = math.ceil(typical.passives.xhigh_po_length(tia["rbias_width"], chosen.rbias))
+    fixed = sizer.rf_parasitic(typical, chosen.switch_width, chosen.levels["tt"])
     sizes = {
         "mixer": {"switch_width": chosen.switch_width, "switch_length": spec["mixer"]["switch_length"],
                   "switch_fingers": chosen.switch_fingers, "cbb": chosen.cbb * 1e12, "cin": chosen.cin * 1e12,

@@ -6,7 +6,7 @@ import klayout.db as db
 
 from jerboa import DesignError
 from jerboa.layout.draw import cut_row, cuts, rect, snap
-from jerboa.pdk import RULES
+from jerboa.pdk import NARROWEST_FINGER, RULES
 
 # diffusion between two gates: licon plus its gate spacing on both sides
 INNER = snap(RULES["licon.1"] + 2 * RULES["licon.11"])
@@ -45,8 +45,8 @@ def check_size(width, length, fingers):
         raise DesignError(f"nfet fingers must be a whole number of at least 1, not {fingers!r}")
     finger = width / fingers
     # sizes come as decimal fractions, so compare a hair below each limit
-    if finger < 0.42 - 1e-9:
-        raise DesignError(f"nfet finger width {finger:.3f} um is under 0.42 um, which the kit does not model")
+    if finger < NARROWEST_FINGER - 1e-9:
+        raise DesignError(f"nfet finger width {finger:.3f} um is under {NARROWEST_FINGER} um, which the kit does not model")
     if finger < MIN_FINGER - 1e-9:
         raise DesignError(
             f"nfet finger width {finger:.3f} um is under {MIN_FINGER} um, the narrowest finger "
