@@ -13,7 +13,7 @@ SHELL := bash
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all install size sizer-report views tables plots model-example test check check-guard budgets study-clock-power study-mixer-sweep study-table-accuracy study-lo-sizes clean
+.PHONY: all install size sizer-report views bench-parameters tables plots model-example test check check-guard budgets study-clock-power study-mixer-sweep study-table-accuracy study-lo-sizes clean
 
 all: views
 
@@ -59,8 +59,13 @@ test: install tables
 check-guard: views
 	$(RUN) -m jerboa.checks guard build/gds/$(CELL).gds $(CELL)
 
+# the .param files that benches/path.spice and benches/lo.spice include
+bench-parameters: views
+	$(RUN) -m jerboa.benches parameters $(DESIGN) build/design/path.param
+	$(RUN) -m jerboa.benches lo-parameters $(DESIGN) build/design/lo.param
+
 # bash's time of the whole run goes to a file, so that signoff's verdict stays the last line
-check: test views
+check: test bench-parameters
 	@echo 'signoff run signoff/jerboa_rx.toml'
 	@TIMEFORMAT='signoff run: %U s user, %S s system, %R s wall'; \
 	    { time signoff run signoff/jerboa_rx.toml 2>&3; } 3>&2 2> build/signoff_time.txt
@@ -92,11 +97,9 @@ clean:
 
 # the schematic benches at every corner, figures in build/BENCH/CORNER.txt
 .PHONY: path-corners
-path-corners: views
-	$(RUN) -m jerboa.benches parameters $(DESIGN) build/design/path.param
+path-corners: bench-parameters
 	benches/corners.sh $(PYTHON) path s11_db
 
 .PHONY: lo-corners
-lo-corners: views
-	$(RUN) -m jerboa.benches lo-parameters $(DESIGN) build/design/lo.param
+lo-corners: bench-parameters
 	benches/corners.sh $(PYTHON) lo gap_ps

@@ -29,6 +29,7 @@ make check    # installs, runs the tests, builds from source, runs signoff
 |---|---|
 | `make test` | the pytest suite, after `make tables` |
 | `make size` | the sizer's design file build/design/jerboa_rx.json and its table of predicted figures |
+| `make bench-parameters` | the .param files of the path and lo benches, from the design file; `make check` writes them before signoff |
 | `make path-corners` | the schematic path bench at the five corners through `signoff sim`, figures in build/path/ |
 | `make lo-corners` | the schematic lo bench at the five corners through `signoff sim`, figures in build/lo/ |
 | `make sizer-report` | the tables of doc/sizer.rst, from the design file and the path runs |
