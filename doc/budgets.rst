@@ -71,8 +71,9 @@ Sizer and path bench
 
 The sizer prints its own run time, and the plan allows it 60 s. It took
 16.9 s for the default specification in the ``make sizer-report`` run of the
-commit that added it, and 24.0 s with its LO part on the commit that added the
-LO chain, on one thread of this machine. This is a benchmark, not a timed
+commit that added it, 24.0 s with its LO part on the commit that added the
+LO chain, and 16.5 s on the commit that retimed the LO, on one thread of this
+machine. This is a benchmark, not a timed
 test.
 
 ``make path-corners`` runs the schematic path bench at the five corners side by
@@ -85,11 +86,12 @@ LO bench
 --------
 
 The plan allows the lo bench 30 CPU seconds a run and 15 CPU minutes for 30
-mismatch samples. In ``make lo-corners`` on the commit that added the bench,
-each corner's run took 20.7 to 25.8 s of ngspice's analysis time, and the five
-took 30 s of wall time side by side. The 30 samples at tt through
-``signoff sim ... --samples 30 -j 8`` took 10.4 CPU minutes and 84 s of wall
-time.
+mismatch samples. In ``make lo-corners`` on the commit that retimed the LO,
+each corner's run took 17.1 to 20.9 s of ngspice's analysis time, and the five
+took 25 s of wall time side by side. The 30 samples at tt through
+``signoff sim ... --samples 30 -j 8`` took 9.8 CPU minutes of analysis time and
+87 s of wall time. On the commit that added the bench, with the first gating,
+the figures were 20.7 to 25.8 s a run and 10.4 CPU minutes.
 
 Whole runs
 ----------

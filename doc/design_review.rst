@@ -54,11 +54,12 @@ Review of the plan
        5 ps from the mismatch tables.
      - The model's delay sigma of inverter chains against 40 Monte Carlo
        samples (tests/test_model_lo.py). A minimum inverter pair measured 5.3
-       and 7.1 ps per edge there, not 22 ps. The divider with its buffers
-       divides at the five corners loaded by the mixer
-       (tests/test_lo_netlist.py). 30 mismatch samples of the lo bench at tt
-       give 1.99 degrees sigma of I/Q error, past the row (doc/lo.rst), and
-       the sizer does not yet size the stages for mismatch.
+       and 7.1 ps per edge there, not 22 ps. The divider with its data
+       inverters divides at the five corners loaded by the mixer
+       (tests/test_lo_netlist.py). The sizer scales the retimed LO's timing
+       stages for an I/Q delay sigma of 4.4 ps (tests/test_sizer.py), and 30
+       mismatch samples of the lo bench at tt give 0.77 degrees of I/Q sigma
+       (doc/lo.rst).
    * - 5
      - The res_xhigh_po of the constant-gm reference raises the TIA current
        1.48 times at ff_hot, which takes 30 uA at tt to about 427 uW in all.
@@ -184,6 +185,121 @@ Findings of the project's own runs
        its power: 2.0 degrees at 333 uW and 0.89 degrees at 1.09 mW at
        ff_hot, where about 200 uW is its share of the 400 uW row.
      - fatal
-     - none yet; the plan's LO generation needs a review
-     - ``make study-lo-sizes`` and the lo bench under mismatch (doc/lo.rst);
-       the rows miss:lo:power and miss:lo:iq_phase of the pending list
+     - Each pulse retimed by the 2xLO clock, lo_k = NOR(d_(k+3)_inverted,
+       clock), so that the divider's mismatch leaves the pulse edges. The
+       retimed plan was reviewed again (findings 13 to 22).
+     - The lo bench under mismatch, 0.77 degrees of I/Q sigma at 351 uW at
+       tt, and ``make study-lo-sizes`` (doc/lo.rst). The power row stays
+       missed, miss:lo:power of the pending list.
+
+Review of the retimed LO
+------------------------
+
+The retimed LO was reviewed with only the requirements and the changed plan
+in hand. The reviewer built an lo bench of its own on the kit's
+libs.tech/ngspice model library, while signoff and our benches run the kit's
+libs.tech/combined library. The two libraries disagree on this cell: on the
+first one the reviewed sizes did not run at ss_cold at all, and its ff_hot
+gap was 14.9 ps where ours read 34.1 ps. Each row gives the reviewer's case,
+then what we changed and measured on the sign-off models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 13
+     - At ss_cold the LO gave no pulses at 866 MHz. d3 crossed VDD/2 about
+       250 ps after clock_n rose and d3_inverted 400 ps later, so the data
+       reached the NOR after its window had closed. ss at -40 C and 0.95 V
+       failed down to 600 MHz.
+     - fatal
+     - Latches of 1.5/4.5 um and data inverters of 0.8/2.4 um, which set
+       up each NOR's data 51.8 ps or more before its clock at the five
+       corners on the sign-off models. On the ngspice library no LO pulse
+       reaches VDD/2 at ss_cold even so.
+     - tests/test_lo_netlist.py, test_data_settles_within_its_clock at the
+       five corners, and the expected failure
+       test_lo_runs_at_ss_cold_on_the_other_model_library
+       (miss:lo:model_library). The 0.95 V crossings are planned in item 16.
+   * - 14
+     - Except at ff_hot the data was still moving when the clock opened the
+       pulse, 20 ps late at fs_hot, so the divider set the pulse start.
+     - serious
+     - As in finding 13, with our own margin of 25 ps of setup and hold at
+       every corner.
+     - test_data_settles_within_its_clock: setup 51.8 to 199.1 ps and hold
+       304.7 to 460.6 ps at the five corners
+   * - 15
+     - With the divider made fast, the gap fell to 5.2 ps at ff_hot and to
+       -16.4 ps at fs_hot at 900 MHz, because the gap had come from the late
+       data.
+     - fatal
+     - The reviewer proposed a gap of its own from a skewed first driver
+       stage. We have not built it. With our sizes the gap is 18.5 ps at
+       ff_hot and 27.1 ps at fs_hot at 866 MHz.
+     - ``make lo-corners`` (doc/lo.rst) and test_no_overlap at the five
+       corners. 900 MHz is not run.
+   * - 16
+     - The ff_hot gap of 14.9 ps overlapped in 2 of 12 mismatch samples.
+     - serious
+     - As in finding 15.
+     - The least gap of 30 samples at tt is 13.7 ps (doc/lo.rst). The
+       stretch row of the gap under mismatch at ff_hot is not measured.
+   * - 17
+     - 30 mismatch samples at tt gave -3.69 to +3.14 degrees at 3 sigma
+       (sigma 1.14 degrees), past the iq_phase row, against the model's
+       0.66 degrees.
+     - serious
+     - Divider out of the pulse edges as in finding 13. The sizer's model is
+       compared with each mismatch run.
+     - The lo bench under mismatch on the sign-off models, -2.30 to +2.32
+       degrees at 3 sigma (sigma 0.77 degrees) from the gate drive above
+       turn-on (doc/lo.rst)
+   * - 18
+     - A clock duty of 45% or 55% moved the nominal I/Q error by 2.3 to
+       2.8 degrees at tt and by 10 degrees at sf_cold. A 10 ps skew between
+       clk_p and clk_n moved it by 0.64 degrees, and the cross-coupling
+       removed only 14% of the skew.
+     - serious
+     - Specify the clock's duty within 1 to 2% and its skew within 3 ps at
+       the pins, or add a duty and skew corrector.
+     - The clock's requirements are stated in doc/lo.rst. No corrector is
+       built and no committed run measures the new sizes with a clock duty
+       error.
+   * - 19
+     - The LO took 397 uW at ff_hot on the reviewer's bench against a share
+       of about 200 to 230 uW. Halving the first clock inverter saved
+       38 uW, a sixth of the shortfall.
+     - serious
+     - A new budget or a topology with less switched capacitance at the
+       clock rate.
+     - miss:lo:power of the pending list, with the figures of ``make
+       lo-corners``
+   * - 20
+     - Started from d0 = d2 = VDD and d1 = d3 = 0, the divider stays there,
+       lo1 and lo3 pulse together on every clock period and lo0 and lo2 stay
+       low. A 10 mV nudge does not free it.
+     - serious
+     - A power-on reset into the state that the benches start from, or weak
+       static cross-coupling between d0 and d2 and between d1 and d3.
+     - The expected failure test_divider_leaves_its_wrong_mode
+       (miss:lo:divider_mode)
+   * - 21
+     - XGATE0 at 0.42 um left a positive gap of 68.5 ps at sf_cold.
+     - minor
+     - none needed, since the row holds at every corner
+     - With our sizes the fault overlaps at all five corners, by 12.1 ps at
+       sf_cold (doc/lo.rst)
+   * - 22
+     - pump_p and pump_n are both high for about 96 ps of each LO period at
+       tt, so a cross-coupled pump loses charge while both are high.
+     - minor
+     - Pump phases with a small non-overlap, from the LO pulses or skewed
+       pump inverters.
+     - planned with the pump bench of the bias cell in item 6
+

@@ -10,12 +10,13 @@ and the equation model at all five corners, and writes
 build/design/jerboa_rx.json. ``make`` runs it before the netlists and the
 layout, so the mixer that sign-off checks is the sizer's.
 
-The LO chain is sized only in part (LO generation). The sizer takes the
-plan's gate levels (0.95 V over the baseband level when on, 0.10 V when off),
-counts the charge of the switch gates through Cc, and holds a reserve for the
-rest of the LO and for the bias when it closes the power budget. It then adds
-the LO's Cc, Rb and Vb to the design and reports its estimate of the whole
-LO's power beside the reserve.
+The sizer also sizes the LO (LO generation). It takes the plan's gate levels
+(0.95 V over the baseband level when on, 0.10 V when off), counts the charge of
+the switch gates through Cc, and holds a reserve for the rest of the LO and for
+the bias when it closes the power budget. It then scales the LO's clock, NOR
+and driver stages for the I/Q delay sigma of the specification, adds the LO's
+Cc, Rb and Vb to the design, and reports its estimate of the whole LO's power
+beside the reserve (doc/lo.rst).
 
 How it sizes
 ------------
@@ -97,17 +98,19 @@ equation for r"), so in simulation res_xhigh_po is flat over temperature. The
 bias bench will see the smaller spread of the simulator, while the sizer budgets
 for the larger one of silicon.
 
-The LO reserve of 110 uW covers the clock inputs, the divider and its
-buffers, the gating and the drivers' own nodes, and the bias reserve of 30 uW
-at tt scales with the TIA current.
+The LO reserve of 110 uW covers the clock inputs, the divider and its data
+inverters, the gating and the drivers' own nodes, and the bias reserve of 30 uW
+at tt scales with the TIA current. The LO's own estimate is far past that
+reserve (doc/lo.rst), so the closure keeps the reserve and the front end's
+power stays open on the pending list.
 
 Results
 -------
 
 The tables below were made by ``make size``, ``make path-corners`` and
-``make sizer-report`` on this commit, where the sizer with its LO part ran in
-24.0 s. The path runs gave the same figures as on the commit that added the
-sizer, whose signal-path sizes are the same. The sizer
+``make sizer-report`` on the commit that retimed the LO, where the sizer with
+its LO part ran in 16.5 s. The path runs gave the same figures as on the commit
+that added the sizer, whose signal-path sizes are the same. The sizer
 chose 17 uA per half and 20 um switches. Wider switches lower Rsw, but every
 5 um adds gate charge to the LO, and the noise margin is met without them.
 
@@ -136,7 +139,7 @@ and the sizer's power table already assumes the constant-gm spread.
 What is missing
 ---------------
 
-The LO chain's sizer, the bias cell and the TIA's layout are not built, and
+The LO's power closure, the bias cell and the TIA's layout are not built, and
 the wiring resistance of the switches is taken from a probe of the extracted
 first sizing, not measured on this design. The path bench on the extracted
 mixer was run once, at tt on the hand-made design

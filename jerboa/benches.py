@@ -368,22 +368,49 @@ def iq_error(time, columns, names=LO_OUTPUTS):
     return wrapped(phase_lag(quadrature) - phase_lag(in_phase) - 90)
 
 
-def mismatch_summary(folder):
-    """Mean and sigma of the I/Q error and the least gap over the samples of a signoff sim run."""
+def drive_error(time, columns, turn_on):
+    """I/Q phase error in degrees from the fundamentals of each gate's drive above the switch's turn-on level."""
+    drives = {}
+    for name in LO_GATES:
+        drives[name] = np.maximum(columns[name] - turn_on, 0.0)
+        if not np.any(drives[name] > 0):
+            raise DesignError(f"{name} never rises above the switches' turn-on level of {turn_on:.4g} V")
+    return iq_error(time, drives, LO_GATES)
+
+
+def turn_on_level(data, where):
+    """The sizer's turn-on level of the switch gates at tt."""
+    try:
+        level = data["predicted"]["tt"]["switch_turn_on_v"]
+    except (KeyError, TypeError):
+        raise DesignError(f"design file {where} holds no predicted tt switch_turn_on_v") from None
+    if isinstance(level, bool) or not isinstance(level, numbers.Real) or not 0 < level < 1.8:
+        raise DesignError(f"design file {where}: switch_turn_on_v must be a level in volts, not {level!r}")
+    return float(level)
+
+
+def mismatch_summary(folder, turn_on):
+    """Mean and sigma of the I/Q error and the least gap over the samples of a signoff sim run.
+
+    The I/Q error is taken from the gates' drive above turn_on, and also from the lo nets.
+    """
     records = sorted(Path(folder).glob("spec/lo/*_sample_*/" + LO_RECORD))
     if len(records) < 2:
         raise DesignError(f"{folder} holds {len(records)} mismatch samples of the lo bench, not two or more")
-    errors, gaps = [], []
+    errors, lo_errors, gaps = [], [], []
     for record in records:
         where = f"the lo bench sample in {record.parent}"
         time, columns = read_record(record, LO_VECTORS, where)
-        errors.append(iq_error(time, columns))
+        errors.append(drive_error(time, columns, turn_on))
+        lo_errors.append(iq_error(time, columns))
         printed = read_printed(record.parent / "post.log", where)
         if "gap_ps" not in printed:
             raise DesignError(f"{where} printed no gap_ps")
         gaps.append(printed["gap_ps"])
-    return {"samples": len(errors), "iq_mean_deg": float(np.mean(errors)),
-            "iq_sigma_deg": float(np.std(errors, ddof=1)), "least_gap_ps": min(gaps)}
+    return {"samples": len(errors), "turn_on_v": turn_on,
+            "iq_mean_deg": float(np.mean(errors)), "iq_sigma_deg": float(np.std(errors, ddof=1)),
+            "lo_iq_mean_deg": float(np.mean(lo_errors)), "lo_iq_sigma_deg": float(np.std(lo_errors, ddof=1)),
+            "least_gap_ps": min(gaps)}
 
 
 def supply(text):
@@ -409,13 +436,16 @@ def main(argv=None):
         post.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
     mismatch = commands.add_parser("iq", help="print the I/Q error over the mismatch samples of a signoff sim run")
     mismatch.add_argument("folder")
+    mismatch.add_argument("--design", required=True, help="the design file that gives the switches' turn-on level")
     arguments = parser.parse_args(argv)
     writers = {"parameters": write_path_parameters, "lo-parameters": write_lo_parameters}
     reports = {"path": path_report, "lo": lo_report}
 
     def work():
         if arguments.what == "iq":
-            print("\n".join(f"{name} = {value:.6g}" for name, value in mismatch_summary(arguments.folder).items()))
+            turn_on = turn_on_level(design.read(arguments.design), arguments.design)
+            summary = mismatch_summary(arguments.folder, turn_on)
+            print("\n".join(f"{name} = {value:.6g}" for name, value in summary.items()))
             return
         if arguments.what in writers:
             print(f"wrote {writers[arguments.what](arguments.design, arguments.out)}")

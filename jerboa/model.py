@@ -821,26 +821,31 @@ def chain_delay(tables, stages, load, vdd=None, transition=INPUT_TRANSITION):
     return {edge: chain.delay(edge) for edge in EDGES}
 
 
-def delay_sigma(tables, stages, load, vdd=None, transition=INPUT_TRANSITION):
-    """Delay sigma in s of a chain of inverters, by output edge.
+def stage_sigmas(tables, stages, load, vdd=None, transition=INPUT_TRANSITION):
+    """Delay sigma in s that each stage of a chain of inverters gives the output edge, by edge.
 
     Each device's slope of the chain's delay in its threshold, as the kit's offset moves
     its current (ThresholdShare), times its sigma_vth from the mismatch table, added in
-    power over every device of every stage. The slope takes in the edge the device's
-    stage hands on to the next. The kit draws one threshold
-    offset per device, so the devices are independent of each other; the device that
-    pulls an edge gives most of its stage's sigma, and the other one, through the
-    short-circuit current, the rest.
+    power over the devices of a stage. The slope takes in the edge the device's stage
+    hands on to the next. The kit draws one threshold offset per device, so the devices
+    are independent of each other; the device that pulls an edge gives most of its
+    stage's sigma, and the other one, through the short-circuit current, the rest.
     """
     chain = InverterChain(tables, stages, load, vdd, transition)
     sigmas = {}
     for edge in EDGES:
-        power = 0.0
+        power = [0.0] * len(chain.stages)
         for index, device, slope in chain.sensitivities(edge):
             width, length = getattr(chain.stages[index], device)
-            power += (slope * devices.sigma_vth(device, width, length, tables.folder)) ** 2
-        sigmas[edge] = math.sqrt(power)
+            power[index] += (slope * devices.sigma_vth(device, width, length, tables.folder)) ** 2
+        sigmas[edge] = [math.sqrt(value) for value in power]
     return sigmas
+
+
+def delay_sigma(tables, stages, load, vdd=None, transition=INPUT_TRANSITION):
+    """Delay sigma in s of a chain of inverters, by output edge, every stage's added in power."""
+    return {edge: math.sqrt(sum(value ** 2 for value in found))
+            for edge, found in stage_sigmas(tables, stages, load, vdd, transition).items()}
 
 
 # worked example

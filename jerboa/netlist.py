@@ -148,8 +148,10 @@ def lo_phase(index, stages):
         # the latch of d0 and d2 is transparent while clock_p is high, that of d1 and d3 while clock_n is
         "clock": "pn"[index % 2],
         "clock_bar": "np"[index % 2],
-        "starts": (index + 2) % 4,
-        "ends": (index + 1) % 4,
+        # lo_k is high while its gating clock is low and d(k+3) is high, which is the window of
+        # that clock after d(k+2) falls and before d(k+1) rises
+        "data": (index + 3) % 4,
+        "gating": "np"[index % 2],
         "driver_nodes": [f"nor{index}"] + [f"drive{index}_{stage}" for stage in range(1, stages)] + [f"lo{index}"],
         "pump": pump,
         "pump_inverted": f"{pump}_inverted" if pump else f"pump_dummy{index}",
@@ -176,8 +178,7 @@ def lo(design, kit):
         latch=lo_inverter(sizes, "latch"),
         keeper={kind[0]: lo_fet(f"keeper_{kind}", kind, KEEPER_WIDTH, sizes[f"{kind}_length"])
                 for kind in ("nfet", "pfet")},
-        buffer_first=lo_inverter(sizes, "buffer"),
-        buffer_second=lo_inverter(sizes, "buffer", sizes["buffer_taper"]),
+        data=lo_inverter(sizes, "data"),
         nor=lo_inverter(sizes, "nor"),
         drivers=[lo_inverter(sizes, "driver", sizes["driver_taper"] ** stage) for stage in range(stages)],
         pump=lo_inverter(sizes, "pump"),

@@ -494,11 +494,21 @@ class Sizer:
 
 # the LO chain
 
-class LoSizer:
-    """The LO chain for the signal path's switches: Cc, Rb and Vb, its delay sigma and its power.
+# stages whose mismatch moves the pulse edges, scaled together to meet the delay sigma
+TIMING_STAGES = ("clock", "nor", "driver")
+# rounds of scaling, each from the sigma of the round before
+SIGMA_ROUNDS = 4
+# the timing stages grow in steps of this share
+SCALE_STEP = 0.05
 
-    The stage sizes are the specification's, which divide at every corner with a positive gap;
-    sizing them for the path delay sigma of design review finding 4 is not done yet.
+
+class LoSizer:
+    """The LO for the signal path's switches: Cc, Rb and Vb, the timing stages for the I/Q delay sigma, and the power.
+
+    The divider, the data inverters and the pump inverters keep the specification's sizes,
+    which divide and set up the data at every corner. The clock inverters, the NORs and the
+    drivers keep the specification's ratios and grow together until the I/Q delay sigma
+    meets delay_sigma.
     """
 
     def __init__(self, spec, sizer, chosen):
@@ -513,6 +523,8 @@ class LoSizer:
             raise DesignError("the LO needs an even count of driver stages, so lo_k keeps the NOR's sense")
         gate = self.gate(self.typical)
         self.cc = gate * self.coupling / (1 - self.coupling)
+        self.scale = 1.0
+        self.iq_sigma = None
 
     def gate(self, corner):
         return self.chosen.switch_width * self.sizer.per_um(corner, "gate", self.chosen.levels[corner.name])
@@ -523,34 +535,61 @@ class LoSizer:
             + self.lo["wiring"] * 1e-12
 
     def stages(self, sizes):
-        """Every stage of one path as an inverter, from the clock input to lo_k.
+        """Every stage as an inverter, and the timing path from a clock pin to lo_k.
 
-        A C2MOS latch's stacks and the NOR's series pfets are each taken as one device of half the width.
+        A C2MOS latch's stacks and the NOR's series pfets are each taken as one device of half the
+        width. In the path the NOR switches from its clock input, and the second clock inverter
+        sees only the NOR as its load.
         """
         def inverter(nfet, pfet):
             return model.Inverter((nfet, sizes["nfet_length"]), (pfet, sizes["pfet_length"]))
 
-        taper = sizes["buffer_taper"]
-        chain = {
-            "clock": inverter(sizes["clock_nfet_width"], sizes["clock_pfet_width"]),
-            "latch": inverter(sizes["latch_nfet_width"] / 2, sizes["latch_pfet_width"] / 2),
-            "first": inverter(sizes["buffer_nfet_width"], sizes["buffer_pfet_width"]),
-            "second": inverter(sizes["buffer_nfet_width"] * taper, sizes["buffer_pfet_width"] * taper),
-            "nor": inverter(sizes["nor_nfet_width"], sizes["nor_pfet_width"] / 2),
-            "couple": inverter(sizes["couple_nfet_width"], sizes["couple_pfet_width"]),
-            "pump": inverter(sizes["pump_nfet_width"], sizes["pump_pfet_width"]),
-        }
+        def stage(name):
+            return inverter(sizes[f"{name}_nfet_width"], sizes[f"{name}_pfet_width"])
+
+        chain = {name: stage(name) for name in ("clock", "couple", "data", "pump")}
+        chain["latch"] = inverter(sizes["latch_nfet_width"] / 2, sizes["latch_pfet_width"] / 2)
+        chain["nor"] = inverter(sizes["nor_nfet_width"], sizes["nor_pfet_width"] / 2)
+        # one device of each kind on a clock or data input
+        chain["nor input"] = stage("nor")
         drivers = [inverter(sizes["driver_nfet_width"] * sizes["driver_taper"] ** index,
                             sizes["driver_pfet_width"] * sizes["driver_taper"] ** index)
                    for index in range(sizes["driver_stages"])]
-        path = [chain["clock"], chain["clock"], chain["latch"], chain["first"], chain["second"], chain["nor"],
-                *drivers]
+        path = [chain["clock"], chain["clock"], chain["nor"], *drivers]
         return chain, drivers, path
+
+    def delay_sigma(self, sizes):
+        """I/Q delay sigma in s at tt.
+
+        I takes both edges of its pulses from clock_n and Q from clock_p, so the I/Q error in time
+        is s_p - s_n + (p1 + p3 - p0 - p2) / 2, with s the shift of a clock's pulse centre and p
+        that of one phase's NOR and drivers, each centre the mean of a start and an end edge.
+        """
+        _, _, path = self.stages(sizes)
+        found = model.stage_sigmas(self.typical.tables, path, self.load(self.typical))
+        clock = sum(value ** 2 for edge in model.EDGES for value in found[edge][:2])
+        phase = sum(value ** 2 for edge in model.EDGES for value in found[edge][2:])
+        return math.sqrt(clock / 2 + phase / 4)
+
+    def scaled(self, sizes, scale):
+        return {key: round(value * scale, 3) if key.split("_")[0] in TIMING_STAGES and key.endswith("_width")
+                else value for key, value in sizes.items()}
 
     def size(self):
         lo, typical = self.lo, self.typical
-        sizes = {key: lo[key] for key in design.LO_KEYS if key in lo}
-        sizes["driver_stages"] = int(lo["driver_stages"])
+        base = {key: lo[key] for key in design.LO_KEYS if key in lo}
+        base["driver_stages"] = int(lo["driver_stages"])
+        target = lo["delay_sigma"] * 1e-12
+        for _ in range(SIGMA_ROUNDS):
+            sizes = self.scaled(base, self.scale)
+            self.iq_sigma = self.delay_sigma(sizes)
+            if self.iq_sigma <= target:
+                break
+            # sigma falls as the square root of the area
+            self.scale = math.ceil(self.scale * (self.iq_sigma / target) ** 2 / SCALE_STEP) * SCALE_STEP
+        else:
+            raise DesignError(f"the LO's I/Q delay sigma is {self.iq_sigma * 1e12:.2f} ps after {SIGMA_ROUNDS} "
+                              f"rounds of scaling, over the {lo['delay_sigma']} ps of [lo] delay_sigma")
         rb = lo["rb_settling"] * self.period / (self.cc + self.gate(typical))
         width = self.spec["tia"]["rbias_width"]
         drive = self.spec["drive"]
@@ -561,12 +600,10 @@ class LoSizer:
             # the gate's mean sits at Vb, a quarter of the period high
             "vb": self.chosen.levels["tt"] + drive["gate_high"] - 0.75 * swing,
         })
-        _, _, path = self.stages(sizes)
-        self.path_sigma = max(model.delay_sigma(typical.tables, path, self.load(typical)).values())
         return sizes
 
     def power(self, sizes, corner):
-        """C V^2 f of every node of the chain at a corner, in uW per block; short-circuit current left out."""
+        """C V^2 f of every node at a corner, in uW per block; short-circuit current left out."""
         tables, vdd = corner.tables, corner.tables.vdd
         f_lo, f_clock = self.sizer.f0, 2 * self.sizer.f0
         chain, drivers, _ = self.stages(sizes)
@@ -584,12 +621,14 @@ class LoSizer:
         rows = {
             # each clock source charges its inverter's input once a period
             "clock inputs": 2 * gate(chain["clock"]) * energy * f_clock,
+            # each buffered clock drives four latches' clocked devices and the clock inputs of two NORs
             "clock buffers": 2 * (gate(chain["clock"]) + gate(chain["couple"]) + 2 * drain(chain["clock"])
-                                  + drain(chain["couple"]) + 4 * gate(chain["latch"])) * energy * f_clock,
-            "divider": 4 * (2 * gate(chain["latch"]) + gate(chain["first"]) + 2 * drain(chain["latch"]))
+                                  + drain(chain["couple"]) + 4 * gate(chain["latch"])
+                                  + 2 * gate(chain["nor input"])) * energy * f_clock,
+            "divider": 4 * (2 * gate(chain["latch"]) + gate(chain["data"]) + 2 * drain(chain["latch"]))
             * energy * f_lo,
-            "divider buffers": 4 * (gate(chain["second"]) + drain(chain["first"]) + drain(chain["second"])
-                                    + 2 * gate(chain["nor"]) + gate(chain["pump"])) * energy * f_lo,
+            "data inverters": 4 * (drain(chain["data"]) + gate(chain["nor input"]) + gate(chain["pump"]))
+            * energy * f_lo,
             "gating": 4 * (gate(drivers[0]) + drain(chain["nor"])) * energy * f_lo,
             "drivers": 4 * sum(drain(stage) + (gate(drivers[index + 1]) if index + 1 < len(drivers) else 0.0)
                                for index, stage in enumerate(drivers)) * energy * f_lo,
@@ -670,7 +709,9 @@ def size(spec, corners):
         # the LO's own estimate in place of its reserve; the sizer's closure still holds the reserve
         figures["total_with_lo_uw"] = figures["power_uw"]["total"] - figures["power_uw"]["lo other"] \
             - figures["power_uw"]["lo gates"] + sum(figures["lo_power_uw"].values())
-    predicted["tt"]["lo_path_sigma_ps"] = lo.path_sigma * 1e12
+    predicted["tt"]["lo_iq_delay_sigma_ps"] = lo.iq_sigma * 1e12
+    predicted["tt"]["lo_iq_sigma_deg"] = 360 * sizer.f0 * lo.iq_sigma
+    predicted["tt"]["lo_timing_scale"] = lo.scale
     return rounded(sizes), rounded(predicted, 4)
 
 
@@ -714,6 +755,7 @@ def predictions(sizer, chosen, tia, unit):
             "rsw_ohm": front.rsw,
             "cin_pf": front.cin * 1e12,
             "level_v": chosen.levels[name],
+            "switch_turn_on_v": switch_turn_on(sizer.spec, corner, chosen.levels[name]),
             "nf_db": noise.get(name),
             "power_uw": power[name],
             # what a bench that feeds each half the design's current draws
@@ -722,6 +764,12 @@ def predictions(sizer, chosen, tia, unit):
         if found[name]["nf_db"] is None:
             del found[name]["nf_db"]
     return found
+
+
+def switch_turn_on(spec, corner, level):
+    """Gate voltage at which a switch with its source at the baseband level reaches its threshold."""
+    vth = corner.tables.lookup("nfet", "vth", spec["mixer"]["switch_length"], spec["drive"]["gate_high"], 0.0, level)
+    return level + vth
 
 
 def check(spec, predicted):

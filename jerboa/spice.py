@@ -31,10 +31,11 @@ def executable():
     return ngspice
 
 
-def run(deck, folder, where, timeout=TIMEOUT):
+def run(deck, folder, where, timeout=TIMEOUT, allowed=()):
     """Runs deck in folder with our start-up file and returns what ngspice printed.
 
     Anything on the error stream, a line naming an error, a non-zero exit or a time-out fails.
+    allowed holds patterns of error-stream lines that a caller expects, such as a kit's own warning.
     """
     ngspice = executable()
     folder = Path(folder)
@@ -48,7 +49,8 @@ def run(deck, folder, where, timeout=TIMEOUT):
         raise DesignError(f"ngspice did not finish {where} within {timeout} s") from None
     (folder / "ngspice.out").write_text(finished.stdout + finished.stderr)
     # ngspice warns on its error stream of netlist lines that it drops
-    complaints = [line.strip() for line in finished.stderr.splitlines() if line.strip()]
+    complaints = [line.strip() for line in finished.stderr.splitlines()
+                  if line.strip() and not any(re.search(pattern, line) for pattern in allowed)]
     if complaints:
         raise DesignError(f"ngspice complained about {where}: {' / '.join(complaints[:3])}")
     for line in finished.stdout.splitlines():

@@ -290,7 +290,7 @@ def written(design_path, tmp_path):
 
 def test_parameters_follow_the_design(tmp_path):
     found = written(CASES / "design_lo.json", tmp_path)
-    assert found["vb"] == 0.86
+    assert found["vb"] == 0.858648
     assert found["level"] == benches.LEVEL
     assert found["clock_period"] == pytest.approx(1 / 866e6, rel=1e-12)
     assert found["clock_width"] == pytest.approx(1 / (2 * 866e6) - 30e-12, rel=1e-12)
@@ -348,20 +348,75 @@ def mismatch_folder(tmp_path, capsys, skews):
     return tmp_path
 
 
+# the synthetic gates swing from 0.6375 to 1.4875 V
+TURN_ON = 1.2
+
+
 def test_iq_error_is_half_a_lone_skew(tmp_path, capsys):
     # Delaying lo1 alone turns Q = lo1 - lo3 by half the delay. Edges sampled at 9 ps read a
     # shift of a few ps up to 0.04 degrees off, so the skews here are larger.
     skew = 20 * PS
-    summary = benches.mismatch_summary(mismatch_folder(tmp_path, capsys, [skew, -skew, 2 * skew]))
+    summary = benches.mismatch_summary(mismatch_folder(tmp_path, capsys, [skew, -skew, 2 * skew]), TURN_ON)
     degrees = 360 * skew * benches.LO
     assert summary["samples"] == 3
-    assert summary["iq_mean_deg"] == pytest.approx(degrees * 2 / 3 / 2, abs=0.05)
-    assert summary["iq_sigma_deg"] == pytest.approx(np.std([degrees / 2, -degrees / 2, degrees], ddof=1), abs=0.05)
+    for kind in ("iq", "lo_iq"):
+        assert summary[f"{kind}_mean_deg"] == pytest.approx(degrees * 2 / 3 / 2, abs=0.05)
+        assert summary[f"{kind}_sigma_deg"] == pytest.approx(np.std([degrees / 2, -degrees / 2, degrees], ddof=1),
+                                                             abs=0.05)
+
+
+def test_drive_error_sees_only_the_gate_above_turn_on():
+    # g1's pulse keeps its crossing at mid-swing but loses its top half 20 ps early, so the drive of
+    # Q above a high turn-on level ends earlier while the lo nets show no error
+    time = record_time()
+    columns = four_phases(time)
+    for phase in range(4):
+        columns[f"v(g{phase})"] = LEVEL + 0.3 + 0.85 * (columns[f"v(lo{phase})"] - VDD / 4)
+    late = four_phases(time, gaps=(10 * PS, 30 * PS, 10 * PS, 10 * PS))["v(lo1)"]
+    columns["v(g1)"] = np.where(columns["v(g1)"] > LEVEL + 0.3 + 0.85 * (0.5 - VDD / 4),
+                                np.minimum(columns["v(g1)"], LEVEL + 0.3 + 0.85 * (late - VDD / 4)), columns["v(g1)"])
+    assert benches.iq_error(time, columns) == pytest.approx(0.0, abs=0.01)
+    shifted = benches.drive_error(time, columns, 1.3)
+    # the drive of g1 ends 20 ps early over its whole width, which turns Q by about half of it
+    assert -360 * 20 * PS * benches.LO / 2 * 1.3 < shifted < -360 * 20 * PS * benches.LO / 2 * 0.5
+
+
+@pytest.mark.parametrize("turn_on, passing", [(1.48, True), (1.49, False)])
+def test_drive_error_needs_every_gate_above_turn_on(tmp_path, capsys, turn_on, passing):
+    folder = mismatch_folder(tmp_path, capsys, [PS, -PS])
+    if passing:
+        assert benches.mismatch_summary(folder, turn_on)["samples"] == 2
+    else:
+        with pytest.raises(benches.DesignError, match="never rises above the switches' turn-on level"):
+            benches.mismatch_summary(folder, turn_on)
 
 
 def test_mismatch_summary_needs_samples(tmp_path, capsys):
     with pytest.raises(benches.DesignError, match="holds 0 mismatch samples"):
-        benches.mismatch_summary(tmp_path)
+        benches.mismatch_summary(tmp_path, TURN_ON)
     mismatch_folder(tmp_path, capsys, [PS])
     with pytest.raises(benches.DesignError, match="holds 1 mismatch samples"):
-        benches.mismatch_summary(tmp_path)
+        benches.mismatch_summary(tmp_path, TURN_ON)
+
+
+def design_with_turn_on(tmp_path, value):
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps({"predicted": {"tt": {"switch_turn_on_v": value}}}))
+    return path
+
+
+def test_iq_command_reads_the_turn_on_level(tmp_path, capsys):
+    folder = mismatch_folder(tmp_path / "run", capsys, [20 * PS, -20 * PS])
+    assert benches.main(["iq", str(folder), "--design", str(design_with_turn_on(tmp_path, TURN_ON))]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["turn_on_v"] == TURN_ON and found["samples"] == 2
+
+
+@pytest.mark.parametrize("value", [None, "high", 2.5, True])
+def test_iq_command_needs_a_turn_on_level(tmp_path, capsys, value):
+    folder = mismatch_folder(tmp_path / "run", capsys, [PS, -PS])
+    design_path = tmp_path / "design.json"
+    design_path.write_text(json.dumps({"predicted": {"tt": {} if value is None else {"switch_turn_on_v": value}}}))
+    assert benches.main(["iq", str(folder), "--design", str(design_path)]) != 0
+    printed = capsys.readouterr()
+    assert printed.out == "" and "switch_turn_on_v" in printed.err

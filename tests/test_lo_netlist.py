@@ -42,14 +42,21 @@ DIVIDER_START = (0, 0, 1, 1)
 COUPLING = 0.85
 NOMINAL_DUTY = 0.25
 RECORD = "record.txt"
-VECTORS = [*(f"v(lo{phase})" for phase in PHASES), "v(pump_p)", "v(pump_n)", "i(vdd)", "i(vclkp)", "i(vclkn)"]
+# the data inverter that enables lo_k, and the buffered clock that gates it
+DATA = {phase: f"d{(phase + 3) % 4}_inverted" for phase in PHASES}
+GATING = {phase: f"clock_{'np'[phase % 2]}" for phase in PHASES}
+# Setup and hold of every NOR's data against its gating clock, so that both edges of each pulse
+# come from the clock with room for the latches' mismatch and for wiring after extraction
+TIMING_MARGIN = 25e-12
+VECTORS = [*(f"v(lo{phase})" for phase in PHASES), "v(pump_p)", "v(pump_n)", "i(vdd)", "i(vclkp)", "i(vclkn)",
+           *(f"v(xlo.{node})" for node in sorted({*DATA.values(), *GATING.values()}))]
 
 # devices per stage, by instance name; driver_stages inverters per phase
 STAGES = {
     "clock": (r"X[NP]CLOCK_[PN][12]$", 8),
     "couple": (r"X[NP]COUPLE_[PN]$", 4),
     "divider": (r"X[NP](LATCH|HOLD)[0-3]_(DATA|CLOCK)$", 32),
-    "buffers": (r"X[NP]BUFFER[0-3]_[12]$", 16),
+    "data": (r"X[NP]DATA[0-3]$", 8),
     "gating": (r"X(PNOR[0-3]_(SUPPLY|OUTPUT)|NNOR[0-3]|GATE[0-3])$", 16),
     "coupling": (r"X(CC|RB)[0-3]$", 8),
     "pump": (r"X[NP]PUMP[0-3]_[12]$", 12),
@@ -177,18 +184,19 @@ def test_each_phase_from_its_gate_back_to_the_divider(netlist, sized):
         for _ in range(sizes["driver_stages"]):
             net = inverter_input(found, net)
         assert net == f"nor{phase}"
-        ends, starts = f"d{(phase + 1) % 4}_buffered", f"d{(phase + 2) % 4}_buffered"
+        # retimed: both edges from the gating clock, the data from d(k+3) through its inverter
+        clock, data = f"clock_{'np'[phase % 2]}", f"d{(phase + 3) % 4}_inverted"
         pulldowns = {name: nodes for name, (nodes, model_name, _) in found.items()
                      if model_name == NFET.lower() and nodes[0] == net}
-        assert pulldowns == {f"xgate{phase}": [net, ends, "vss", "vss"], f"xnnor{phase}": [net, starts, "vss", "vss"]}
+        assert pulldowns == {f"xgate{phase}": [net, clock, "vss", "vss"], f"xnnor{phase}": [net, data, "vss", "vss"]}
         stack = found[f"xpnor{phase}_supply"][0][0]
-        assert found[f"xpnor{phase}_supply"][0] == [stack, ends, "vdd", "vdd"]
+        assert found[f"xpnor{phase}_supply"][0] == [stack, data, "vdd", "vdd"]
         pullups = [nodes for nodes, model_name, _ in found.values() if nodes[0] == net and model_name == PFET.lower()]
-        assert pullups == [[net, starts, stack, "vdd"]]
-        # each buffer keeps its phase's sense
-        assert inverter_input(found, inverter_input(found, f"d{phase}_buffered")) == f"d{phase}"
+        assert pullups == [[net, clock, stack, "vdd"]]
+        assert inverter_input(found, data) == f"d{(phase + 3) % 4}"
+    # the pump phases keep the sense of d0 and d2
     for side, phase in (("p", 0), ("n", 2)):
-        assert inverter_input(found, inverter_input(found, f"pump_{side}")) == f"d{phase}_buffered"
+        assert inverter_input(found, inverter_input(found, f"pump_{side}")) == f"d{(phase + 2) % 4}_inverted"
 
 
 def test_sizes(netlist, sized, kit):
@@ -204,8 +212,6 @@ def test_sizes(netlist, sized, kit):
                                                                                   sizes["pfet_length"])
         for kind, key in (("n", "nfet"), ("p", "pfet")):
             length = sizes[f"{key}_length"]
-            wanted[f"x{kind}buffer{phase}_1"] = fet_size(sizes[f"buffer_{key}_width"], length)
-            wanted[f"x{kind}buffer{phase}_2"] = fet_size(sizes[f"buffer_{key}_width"] * sizes["buffer_taper"], length)
             for stage in range(sizes["driver_stages"]):
                 wanted[f"x{kind}driver{phase}_{stage + 1}"] = fet_size(
                     sizes[f"driver_{key}_width"] * sizes["driver_taper"] ** stage, length)
@@ -213,7 +219,7 @@ def test_sizes(netlist, sized, kit):
                 wanted[f"x{kind}latch{phase}_{part}"] = fet_size(sizes[f"latch_{key}_width"], length)
                 wanted[f"x{kind}hold{phase}_{part}"] = fet_size(KEEPER_WIDTH, length)
     for name, (_, model_name, _) in found.items():
-        stage = re.match(r"x[np](clock|couple|pump)", name)
+        stage = re.match(r"x[np](clock|couple|pump|data)", name)
         if stage:
             key = "nfet" if model_name == NFET.lower() else "pfet"
             wanted[name] = fet_size(sizes[f"{stage.group(1)}_{key}_width"], sizes[f"{key}_length"])
@@ -269,27 +275,27 @@ def test_design_without_lo(kit):
 
 # bench
 
-def start_levels(vdd, vb):
+def start_levels(vdd, vb, start=DIVIDER_START):
     """.ic of the divider and the switch gates.
 
     The divider starts in the state that it holds just before clock_p first rises, away from
     its metastable point. Rb (Cc + Cg) is several LO periods, so each gate starts where its
     steady swing would put it with lo_k at its starting level, rather than at Vb.
     """
-    levels = {f"xlo.d{phase}": level * vdd for phase, level in enumerate(DIVIDER_START)}
+    levels = {f"xlo.d{phase}": level * vdd for phase, level in enumerate(start)}
     for phase in PHASES:
-        high = not (DIVIDER_START[(phase + 1) % 4] or DIVIDER_START[(phase + 2) % 4])
+        high = not (start[(phase + 1) % 4] or start[(phase + 2) % 4])
         levels[f"g{phase}"] = vb + COUPLING * (int(high) - NOMINAL_DUTY) * vdd
     return ".ic " + " ".join(f"v({node})={level:.6g}" for node, level in levels.items())
 
 
-def deck(kit, corner, extra, sizes):
+def deck(kit, corner, extra, sizes, start=DIVIDER_START, library=None):
     vdd = number(corner.vdd)
     clock = PERIOD / 2
     # 50% at VDD/2: the plateau is half a clock period less one edge
     plateau = clock / 2 - EDGE
     step = PERIOD / STEPS
-    lines = [f"* {CELL} bench at {corner.name}", kit.corner_library(corner.process)]
+    lines = [f"* {CELL} bench at {corner.name}", library or kit.corner_library(corner.process)]
     lines += [f".include {path}" for path in extra]
     lines += [
         f".temp {corner.temp:g}",
@@ -303,7 +309,7 @@ def deck(kit, corner, extra, sizes):
         *(f"vbb{phase} bb{phase} 0 dc {BASEBAND}" for phase in PHASES),
         f"xlo clk_p clk_n vb g0 g1 g2 g3 lo0 lo1 lo2 lo3 pump_p pump_n vdd 0 {CELL}",
         "xmixer rf g0 g1 g2 g3 bb0 bb1 bb2 bb3 0 jerboa_mixer",
-        start_levels(corner.vdd, sizes["vb"]),
+        start_levels(corner.vdd, sizes["vb"], start),
         f".tran {step:.9g} {(SETTLING + RECORDED) * PERIOD:.9g} {SETTLING * PERIOD:.9g} {step:.9g}",
         ".control",
         "set wr_singlescale",
@@ -383,6 +389,51 @@ def delays(rising, rising_before):
     return rising[kept] - rising_before[index[kept]]
 
 
+def setup_and_hold(lo_rising, data, clock):
+    """Setup and hold of one phase's data at each of its pulses, as two arrays in s.
+
+    data and clock are the rising and falling crossings of the data inverter and of the gating
+    clock. Setup runs from the data inverter's fall, which lets the NOR's supply pfet conduct, to
+    the clock's fall that starts the pulse. Hold runs from the clock's rise that ends the pulse to
+    the data inverter's rise. A negative figure means that the data, not the clock, set that edge.
+    """
+    (data_rising, data_falling), (clock_rising, clock_falling) = data, clock
+    setups, holds = [], []
+    for rise in lo_rising:
+        enabled, started = data_falling[data_falling <= rise], clock_falling[clock_falling <= rise]
+        if enabled.size == 0 or started.size == 0:
+            continue
+        released, ended = data_rising[data_rising > enabled[-1]], clock_rising[clock_rising > started[-1]]
+        if released.size == 0 or ended.size == 0:
+            continue
+        setups.append(started[-1] - enabled[-1])
+        holds.append(released[0] - ended[0])
+    if len(setups) < RECORDED - 2:
+        raise DesignError(f"only {len(setups)} pulses have their data and clock edges in the record")
+    return np.array(setups), np.array(holds)
+
+
+def check_timing(found):
+    """Fails if the least setup or hold of the phases, by phase in s, lies under TIMING_MARGIN."""
+    for kind, index in (("setup", 0), ("hold", 1)):
+        phase, margin = least({phase: values[index] for phase, values in found.items()})
+        if margin < TIMING_MARGIN:
+            raise DesignError(f"the {kind} of lo{phase}'s data is {margin * 1e12:.1f} ps, under "
+                              f"{TIMING_MARGIN * 1e12:.0f} ps")
+
+
+def timing_of(time, columns, vdd):
+    """Least setup and hold of each phase, in s."""
+    edges = {node: crossings(time, columns[f"v(xlo.{node})"], vdd / 2)
+             for node in {*DATA.values(), *GATING.values()}}
+    found = {}
+    for phase in PHASES:
+        lo_rising, _ = crossings(time, columns[f"v(lo{phase})"], vdd / 2)
+        setups, holds = setup_and_hold(lo_rising, edges[DATA[phase]], edges[GATING[phase]])
+        found[phase] = (float(np.min(setups)), float(np.min(holds)))
+    return found
+
+
 def average(time, value):
     """Mean of value over the record, trapezoidal."""
     if time.size < 2 or not time[-1] > time[0]:
@@ -440,6 +491,7 @@ def figures(time, columns, vdd):
         found["quarter"][phase] = delays(rising, edges[f"lo{(phase - 1) % 4}"][0]) / PERIOD
     found["pump_duty"] = {side: toggles(*edges[f"pump_{side}"], start, stop) for side in ("p", "n")}
     found["pump_skew"] = delays(edges["pump_n"][0], edges["pump_p"][0]) / PERIOD - 0.5
+    found["timing"] = timing_of(time, columns, vdd)
     found["supply"] = -vdd * average(time, columns["i(vdd)"])
     # a clock source delivers charge on its rising edge and takes it back on its falling edge;
     # a driver on chip pays for the first and gets nothing back for the second
@@ -449,15 +501,17 @@ def figures(time, columns, vdd):
 
 def report(found):
     """A table of the figures of each corner."""
-    header = ["corner", "least gap ps", "duty lo0 to lo3 %", "lo_k after lo_(k-1) deg", "supply uW",
-              "clk_p uW", "clk_n uW"]
+    header = ["corner", "least gap ps", "duty lo0 to lo3 %", "lo_k after lo_(k-1) deg", "setup ps", "hold ps",
+              "supply uW", "clk_p uW", "clk_n uW"]
     rows = []
     for name, entry in found.items():
         phase, gap = least(entry["gap"])
         quarters = np.concatenate(list(entry["quarter"].values())) * 360
         rows.append([name, f"{gap * 1e12:.1f} (lo{phase} to lo{(phase + 1) % 4})",
                      " ".join(f"{entry['duty'][phase] * 100:.1f}" for phase in PHASES),
-                     f"{quarters.min():.2f} to {quarters.max():.2f}", f"{entry['supply'] * 1e6:.1f}",
+                     f"{quarters.min():.2f} to {quarters.max():.2f}",
+                     *(f"{min(values[index] for values in entry['timing'].values()) * 1e12:.1f}" for index in (0, 1)),
+                     f"{entry['supply'] * 1e6:.1f}",
                      *(f"{entry['clock'][side] * 1e6:.2f}" for side in ("p", "n"))])
     widths = [max(len(row[column]) for row in [header, *rows]) for column in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
@@ -466,12 +520,12 @@ def report(found):
     return "\n".join([*lines, rule]) + "\n"
 
 
-def record(kit, corner, folder, lo_netlist, mixer_netlist, sizes, extra):
+def record(kit, corner, folder, lo_netlist, mixer_netlist, sizes, extra, allowed=(), **options):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{CELL}.spice").write_text(lo_netlist)
     (folder / "jerboa_mixer.spice").write_text(mixer_netlist)
     where = f"the {CELL} bench at {corner.name}"
-    spice.run(deck(kit, corner, extra, sizes), folder, where)
+    spice.run(deck(kit, corner, extra, sizes, **options), folder, where, allowed=allowed)
     time, columns = benches.read_record(folder / RECORD, VECTORS, where)
     return {"corner": corner, "time": time, "columns": columns}
 
@@ -591,6 +645,40 @@ def test_limits_just_past():
         check_antiphase(np.array([0.0, -past * ANTIPHASE_LIMIT]))
 
 
+def pulse_edges(setup, hold, pulses=RECORDED):
+    """Crossings of lo_k, its data inverter and its gating clock, for a given setup and hold in s."""
+    clock_falling = (np.arange(pulses) + 0.3) * PERIOD
+    clock_rising = clock_falling + PERIOD / 4
+    lo_rising = clock_falling + 60e-12
+    data_falling = clock_falling - setup
+    data_rising = clock_rising + hold
+    return lo_rising, (data_rising, data_falling), (clock_rising, clock_falling)
+
+
+@pytest.mark.parametrize("setup, hold", [(30e-12, 80e-12), (-10e-12, 5e-12)])
+def test_setup_and_hold_of_made_up_edges(setup, hold):
+    setups, holds = setup_and_hold(*pulse_edges(setup, hold))
+    assert setups.size == RECORDED and setups == pytest.approx(setup) and holds == pytest.approx(hold)
+
+
+def test_setup_and_hold_need_the_edges():
+    lo_rising, data, clock = pulse_edges(30e-12, 80e-12)
+    with pytest.raises(DesignError, match="only 0 pulses"):
+        setup_and_hold(lo_rising, (data[0], data[1][:0]), clock)
+
+
+@pytest.mark.parametrize("short", [0, 1])
+def test_timing_margins_just_past(short):
+    inside, past = TIMING_MARGIN + 1e-13, TIMING_MARGIN - 1e-13
+    check_timing({0: (inside, inside), 1: (50e-12, 50e-12)})
+    found = {phase: (past, 40e-12) if phase == short else (50e-12, 60e-12) for phase in (0, 1)}
+    with pytest.raises(DesignError, match=f"the setup of lo{short}'s data is 24.9 ps"):
+        check_timing(found)
+    found = {phase: (60e-12, past) if phase == short else (50e-12, 40e-12) for phase in (0, 1)}
+    with pytest.raises(DesignError, match=f"the hold of lo{short}'s data is 24.9 ps"):
+        check_timing(found)
+
+
 def test_rising_edges_just_inside_the_frequency_limit():
     rising, falling = steady(0.3, 0.22)
     rising[10:] += 0.8 * FREQUENCY_LIMIT * PERIOD
@@ -620,7 +708,7 @@ def test_start_levels():
     assert text.startswith(".ic ")
     levels = dict(item.split("=") for item in text.split()[1:])
     assert [float(levels[f"v(xlo.d{phase})"]) for phase in PHASES] == [0, 0, 1, 1]
-    # lo3 = NOR(d1, d0) alone starts high
+    # with clock_p low and d2 high, lo3 alone starts high
     assert float(levels["v(g3)"]) == pytest.approx(0.86 + COUPLING * 0.75)
     assert [float(levels[f"v(g{phase})"]) for phase in range(3)] == pytest.approx([0.86 - COUPLING * 0.25] * 3)
 
@@ -651,6 +739,12 @@ def test_no_overlap(simulated, corner):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
+def test_data_settles_within_its_clock(simulated, corner):
+    entry = simulated[corner]
+    check_timing(timing_of(entry["time"], entry["columns"], entry["corner"].vdd))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
 def test_pump_phases_in_antiphase(simulated, corner):
     start, stop, edges = edges_at(simulated, corner)
     duties = {side: toggles(*edges[f"pump_{side}"], start, stop) for side in ("p", "n")}
@@ -668,3 +762,38 @@ def test_report(simulated, tmp_path_factory):
     assert list(found) == CORNERS
     for entry in found.values():
         assert entry["supply"] > 0 and all(value > 0 for value in entry["clock"].values())
+
+
+# known failing cases of the design review of the retimed LO (doc/design_review.rst)
+
+def divides(entry):
+    start, stop = entry["time"][0], entry["time"][-1]
+    edges = edges_of(entry["time"], entry["columns"], entry["corner"].vdd)
+    duties = {phase: toggles(*edges[f"lo{phase}"], start, stop) for phase in PHASES}
+    assert outside(duties, *DUTY) == {}
+
+
+def corner_named(name):
+    return next(corner for corner in devices.corners() if corner.name == name)
+
+
+@pytest.mark.xfail(strict=True, reason="miss:lo:divider_mode, the divider holds d0 = d2 and d1 = d3 for ever")
+def test_divider_leaves_its_wrong_mode(sized, kit, tmp_path):
+    corner = corner_named("tt")
+    divides(record(kit, corner, tmp_path, WRITERS[CELL](sized, kit), WRITERS["jerboa_mixer"](sized, kit), sized["lo"],
+                   corner_files(kit)["tt"], start=(1, 0, 1, 0)))
+
+
+# the ngspice library's device subcircuits carry m on their .subckt lines
+OTHER_LIBRARY_WARNING = r"^Warning: m=xx on \.subckt line will override multiplier m hierarchy!$"
+
+
+@pytest.mark.xfail(strict=True, reason="miss:lo:model_library, no LO pulse reaches VDD/2 at ss_cold on the "
+                                       "kit's libs.tech/ngspice models")
+def test_lo_runs_at_ss_cold_on_the_other_model_library(sized, kit, tmp_path):
+    # the kit's second library of the same devices, at its ss section with typical resistors and capacitors
+    corner = corner_named("ss_cold")
+    library = f".lib {kit.tech / 'ngspice' / 'sky130.lib.spice'} ss"
+    divides(record(kit, corner, tmp_path, WRITERS[CELL](sized, kit), WRITERS["jerboa_mixer"](sized, kit), sized["lo"],
+                   [], library=library, allowed=[OTHER_LIBRARY_WARNING]))
+

@@ -243,3 +243,75 @@ def test_comparison_needs_every_corner(sized, tmp_path):
         (folder / f"{corner.name}.txt").write_text((CASES / "path_figures.txt").read_text())
     table = sizer.comparison(path, folder)
     assert "24.1 / 24.2" in table and len(table.splitlines()) == 4 + len(devices.corners())
+
+
+# the LO's timing stages
+
+@pytest.fixture(scope="module")
+def lo_setting():
+    spec = sizer.load_specification()
+    corners = sizer.load_corners(__import__("jerboa").pdk.Kit())
+    chosen = type("Chosen", (), {"switch_width": 20.0, "levels": {corner.name: 0.55 for corner in corners}})()
+    return spec, sizer.Sizer(spec, corners), chosen
+
+
+def with_lo(spec, **changes):
+    return {**spec, "lo": {**spec["lo"], **changes}}
+
+
+def test_default_lo_meets_its_delay_sigma(sized):
+    record, _ = sized
+    figures = record["predicted"]["tt"]
+    spec = sizer.load_specification()
+    assert figures["lo_iq_delay_sigma_ps"] <= spec["lo"]["delay_sigma"]
+    assert figures["lo_iq_sigma_deg"] == pytest.approx(360 * 433e6 * figures["lo_iq_delay_sigma_ps"] * 1e-12, rel=1e-3)
+    lo = record["lo"]
+    for stage in sizer.TIMING_STAGES:
+        assert lo[f"{stage}_nfet_width"] == pytest.approx(spec["lo"][f"{stage}_nfet_width"] * figures["lo_timing_scale"],
+                                                          abs=1e-3)
+    assert lo["latch_nfet_width"] == spec["lo"]["latch_nfet_width"]
+
+
+def test_lo_timing_stages_grow_for_a_tighter_sigma(lo_setting):
+    spec, big, chosen = lo_setting
+    loose = sizer.LoSizer(with_lo(spec, delay_sigma=10.0), big, chosen)
+    sizes = loose.size()
+    assert loose.scale == 1.0 and sizes["driver_pfet_width"] == spec["lo"]["driver_pfet_width"]
+    tight = sizer.LoSizer(with_lo(spec, delay_sigma=0.8 * loose.iq_sigma * 1e12), big, chosen)
+    grown = tight.size()
+    # about 1 / 0.8^2 of the area, and the sigma just under its target
+    assert 1.4 <= tight.scale <= 1.8
+    assert tight.iq_sigma <= 0.8 * loose.iq_sigma < 1.1 * tight.iq_sigma
+    assert grown["nor_nfet_width"] == pytest.approx(spec["lo"]["nor_nfet_width"] * tight.scale, abs=1e-3)
+    assert grown["data_nfet_width"] == spec["lo"]["data_nfet_width"]
+
+
+def test_lo_sigma_out_of_reach_fails(lo_setting, monkeypatch):
+    spec, big, chosen = lo_setting
+    lo = sizer.LoSizer(spec, big, chosen)
+    # a sigma that no area moves
+    monkeypatch.setattr(lo, "delay_sigma", lambda sizes: 10e-12)
+    with pytest.raises(DesignError, match=f"after {sizer.SIGMA_ROUNDS} rounds of scaling"):
+        lo.size()
+    assert lo.scale > 1
+
+
+# the switches' turn-on level
+
+def test_turn_on_level_against_the_switch_table(sized):
+    # The switch table comes from its own ngspice sweep, apart from the threshold in the device
+    # tables. At the turn-on level a switch conducts several times less than fully on, and
+    # 100 mV lower it is about out of reach.
+    record, _ = sized
+    spec = sizer.load_specification()
+    length, high = spec["mixer"]["switch_length"], spec["drive"]["gate_high"]
+    levels = {}
+    for name, figures in record["predicted"].items():
+        tables = devices.load(name)
+        level, turn_on = figures["level_v"], figures["switch_turn_on_v"]
+        levels[name] = turn_on - level
+        at_turn_on = tables.switch_resistance(turn_on, level, length)
+        assert 5 < at_turn_on / tables.switch_resistance(level + high, level, length) < 20, name
+        assert tables.switch_resistance(turn_on - 0.1, level, length) / at_turn_on > 4, name
+    assert levels["ss_cold"] > levels["tt"] > levels["ff_hot"]
+    assert 0.55 < levels["tt"] < 0.8

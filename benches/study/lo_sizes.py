@@ -46,12 +46,19 @@ def run(name, changes, mismatch, out):
     found = {"name": name, "changes": changes, "corners_pass": corners.returncode == 0, "corners": {}}
     for path in sorted((copy / "build" / "lo").glob("*.txt")):
         found["corners"][path.stem] = dict(line.split(" = ") for line in path.read_text().splitlines())
+    # lo-corners passes on any gap its post prints, so an overlap is caught here
+    if found["corners_pass"]:
+        gaps = [float(figures["lo.gap_ps"]) for figures in found["corners"].values()]
+        found["least_gap_ps"] = min(gaps)
+        found["corners_pass"] = found["least_gap_ps"] >= 0
+    found["lo_timing_scale"] = json.loads((copy / "build" / "design" / "jerboa_rx.json").read_text())[
+        "predicted"]["tt"].get("lo_timing_scale")
     if mismatch and found["corners_pass"]:
         folder = copy / "build" / "signoff" / "lo_mismatch"
         subprocess.run(["signoff", "sim", "signoff/jerboa_rx.toml", "lo", "--schematic", "--corner", "tt",
                         "--samples", "30", "-j", "8", "--out", str(folder)], cwd=copy, capture_output=True)
         summary = subprocess.run([str(ROOT / "build" / "venv" / "bin" / "python"), "-m", "jerboa.benches", "iq",
-                                  str(folder)], cwd=copy, capture_output=True, text=True,
+                                  str(folder), "--design", "build/design/jerboa_rx.json"], cwd=copy, capture_output=True, text=True,
                                  env={"PYTHONPATH": str(copy), "PATH": "/usr/bin:/bin"})
         found["mismatch"] = summary.stdout.strip() or summary.stderr.strip()
     return found
@@ -65,6 +72,7 @@ def main(listing, out):
             found = run(name, changes, mismatch, out)
             print(json.dumps(found), file=summary, flush=True)
             print(name, "passes every corner" if found["corners_pass"] else "fails a corner",
+                  f"least gap {found.get('least_gap_ps', 'none')} ps,",
                   found.get("mismatch", "").replace("\n", ", "))
 
 

@@ -9,7 +9,7 @@ The package `jerboa` reads a design file, writes SPICE netlists from jinja2 temp
 | cell | contents | state |
 |---|---|---|
 | `jerboa_mixer` | four nfet_01v8_lvt switches on one rf node, a MIM capacitor on each baseband node, the rf MIM units and a substrate guard ring | clean in DRC and LVS, extracted with RC |
-| `jerboa_lo` | clock inputs, a C2MOS divide-by-two, divider buffers, NOR gating, drivers, Cc and Rb to the switch gates, and the pump phases | schematic netlist; no layout yet |
+| `jerboa_lo` | clock inputs, a C2MOS divide-by-two, data inverters, NOR gating retimed by the 2xLO clock, drivers, Cc and Rb to the switch gates, and the pump phases | schematic netlist; no layout yet |
 | `jerboa_tia` | two complementary inverter halves with Cp, the pfet bias resistors, the 3-bit feedback arrays with their bypass switches and three level shifters to VBOOST | schematic netlist; no layout yet |
 
 The device tables of `nfet_01v8_lvt` and `pfet_01v8_lvt` at the five corners of the specification, with their mismatch, are built by `make tables` from the kit's models (doc/devices.rst). The equation model `jerboa.model` predicts input impedance, gain, noise figure and LO power from them, and each of its formulas is checked against a second computation or an ngspice run (doc/model.rst). The sizer `jerboa.sizer` (`make size`) picks the signal path's sizes from `specs/jerboa_rx.toml`, the specification's limits, the tables and the model, and writes `build/design/jerboa_rx.json`, from which the mixer and the TIA netlist are drawn (doc/sizer.rst). Every row of the specification and every cell still to be built is listed in `signoff/pending`, and `doc/` holds the design notes.
