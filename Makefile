@@ -59,10 +59,11 @@ test: install tables
 check-guard: views
 	$(RUN) -m jerboa.checks guard build/gds/$(CELL).gds $(CELL)
 
-# the .param files that benches/path.spice and benches/lo.spice include
+# the .param files that the path, lo and bias benches include
 bench-parameters: views
 	$(RUN) -m jerboa.benches parameters $(DESIGN) build/design/path.param
 	$(RUN) -m jerboa.benches lo-parameters $(DESIGN) build/design/lo.param
+	$(RUN) -m jerboa.benches bias-parameters $(DESIGN) build/design/bias.param
 
 # bash's time of the whole run goes to a file, so that signoff's verdict stays the last line
 check: test bench-parameters
@@ -103,3 +104,13 @@ path-corners: bench-parameters
 .PHONY: lo-corners
 lo-corners: bench-parameters
 	benches/corners.sh $(PYTHON) lo gap_ps
+
+.PHONY: bias-corners
+# the bias bench from a supply ramp at ss, -40 C and 0.95 V, after bias-corners
+.PHONY: bias-crossing
+bias-crossing:
+	benches/crossing.sh $(PYTHON) bias ss_cold 0.95
+
+# both starts run, and the target fails if either missed at a corner
+bias-corners: bench-parameters
+	benches/corners.sh $(PYTHON) bias vboost_v; ramp=$$?; benches/corners.sh $(PYTHON) bias_off vboost_v && exit $$ramp

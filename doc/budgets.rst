@@ -93,6 +93,17 @@ took 25 s of wall time side by side. The 30 samples at tt through
 87 s of wall time. On the commit that added the bench, with the first gating,
 the figures were 20.7 to 25.8 s a run and 10.4 CPU minutes.
 
+Bias bench and the front-end preview
+------------------------------------
+
+The plan sets no line for the bias bench, which CI does not run. In
+``make bias-corners`` on the commit that added the bias cell, each run took 253
+to 341 s of ngspice's analysis time for 1050 LO periods, most of it in the LO
+cell that clocks the pump. The preview of ``jerboa_rx`` at tt took 498 s of
+analysis time for 1433 LO periods, against the plan's 3 CPU minutes for one
+corner of the rx bench, so the rx bench will need a shorter settling or a short
+form.
+
 Whole runs
 ----------
 

@@ -26,7 +26,12 @@ Review of the plan
      - fatal
      - A cross-coupled doubler with pfet output switches and a clamp to 1.4 to
        1.7 V. The rx bench prints VBOOST, and DC benches drive it directly.
-     - planned in items 6, 12 and 14
+     - The doubler of jerboa_bias clocked by jerboa_lo, from a supply ramp
+       and from the all-off state at five corners (``make bias-corners``,
+       doc/bias.rst). VBOOST settles inside the window at four corners and
+       at 1.76 V at ss_cold, past it (miss:bias:vboost_ss_cold). The rx
+       preview at tt takes VBOOST from the pump. The rx and model benches
+       are planned in items 12 and 14.
    * - 2
      - A trnoise NF from about 2 us of record has a bandwidth-time product
        near 2 and scatters by several dB between runs. The 3rd to 9th LO
@@ -71,7 +76,11 @@ Review of the plan
        (``make size``; tests/test_sizer.py,
        test_power_closes_at_the_worst_corner). ngspice leaves out the
        temperature coefficient of res_xhigh_po, so the sizer budgets for the
-       silicon's spread. The rx bench's power row is planned in item 12.
+       silicon's spread. The bias bench gives a TIA half 17.1 uA at tt and
+       30.5 uA at ff_hot, 1.79 times, with the resistor flat over
+       temperature, because the core's pfet mirror runs its two devices at
+       different Vsd away from tt (doc/bias.rst). The rx bench's power row
+       is planned in item 12.
    * - 6
      - At 30 uA Gm is 0.86 mS and R_BB about 1.25 kohm, so RF = 4 kohm gives
        16.8 dB of gain at tt, short of the 20 dB row.
@@ -287,8 +296,9 @@ then what we changed and measured on the sign-off models.
      - serious
      - A power-on reset into the state that the benches start from, or weak
        static cross-coupling between d0 and d2 and between d1 and d3.
-     - The expected failure test_divider_leaves_its_wrong_mode
-       (miss:lo:divider_mode)
+     - The expected failures test_divider_leaves_its_wrong_mode and
+       test_divider_starts_on_a_ramped_supply, where a supply ramp from 0 V
+       also ends in the wrong mode (miss:lo:divider_mode)
    * - 21
      - XGATE0 at 0.42 um left a positive gap of 68.5 ps at sf_cold.
      - minor

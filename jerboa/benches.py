@@ -193,6 +193,34 @@ def path_report(folder, vdd):
     return [f"{name} = {value:.6g}" for name, value in figures.items()]
 
 
+# the preview of the composed front end, benches/rx_preview.spice
+
+PREVIEW_BASEBAND = [f"v(xrx.bb{phase})" for phase in range(4)]
+PREVIEW_SUPPLY = "i(vrx)"
+PREVIEW_CLOCKS = ["i(vclkp)", "i(vclkn)"]
+PREVIEW_LEVELS = {"vboost_v": "v(xrx.vboost)", "vb_v": "v(xrx.vb)"}
+PREVIEW_VECTORS = [*PORT, *PREVIEW_BASEBAND, *(name for pair in OUTPUTS.values() for name in pair), PREVIEW_SUPPLY,
+                   *PREVIEW_CLOCKS, *PREVIEW_LEVELS.values()]
+
+
+def preview_report(folder, vdd):
+    """The path bench's figures of the composed front end, with its whole power and its bias levels.
+
+    The power counts each clock input as VDD times the current its source delivers (design review,
+    finding 11).
+    """
+    where = f"the rx preview in {folder}"
+    time, columns = read_record(Path(folder) / PATH_RECORD, PREVIEW_VECTORS, where)
+    renamed = {**columns, **dict(zip(BASEBAND, (columns[name] for name in PREVIEW_BASEBAND))),
+               SUPPLY: columns[PREVIEW_SUPPLY]}
+    figures = path_figures(time, renamed, vdd)
+    del figures["tia_power_uw"]
+    delivered = sum(mean(time, np.maximum(-columns[name], 0.0)) for name in PREVIEW_CLOCKS)
+    figures["power_uw"] = vdd * (mean(time, -columns[PREVIEW_SUPPLY]) + delivered) * 1e6
+    figures.update({name: mean(time, columns[vector]) for name, vector in PREVIEW_LEVELS.items()})
+    return [f"{name} = {value:.6g}" for name, value in figures.items()]
+
+
 # the lo bench, benches/lo.spice
 
 CLOCK = 2 * LO
@@ -413,6 +441,133 @@ def mismatch_summary(folder, turn_on):
             "least_gap_ps": min(gaps)}
 
 
+# the bias bench, benches/bias.spice
+
+# LO periods of the supply ramp, of the settling that the other benches allow, and of the window
+# at the end of the run where the levels are measured
+BIAS_RAMP = 20
+BIAS_SETTLING = 1000
+BIAS_CHECK = 50
+BIAS_STEPS = 16
+VBOOST_WINDOW = (1.4, 1.7)
+# a reference below this current has not started
+IREF_STARTED = 1e-6
+# how close to their final means Vb and the reference current must come to count as settled
+VB_SETTLED = 5e-3
+IREF_SETTLED = 0.02
+BIAS_RECORD = "record.txt"
+BIAS_VBOOST, BIAS_VB, BIAS_VBP = "v(vboost)", "v(vb)", "v(vbp)"
+BIAS_SUPPLY = "i(vbias)"
+# the replica of a TIA half on vbp, on a supply of its own
+BIAS_LOAD = "i(vtia)"
+BIAS_REFERENCE = "@m.xbias.xnreference.msky130_fd_pr__nfet_01v8_lvt[id]"
+BIAS_VECTORS = [BIAS_VBOOST, BIAS_VB, BIAS_VBP, BIAS_SUPPLY, BIAS_LOAD, BIAS_REFERENCE]
+
+
+def bias_timing():
+    """The bias bench's record: every sample from the start of the supply ramp."""
+    period = 1 / LO
+    return {"step": period / BIAS_STEPS, "stop": (BIAS_SETTLING + BIAS_CHECK) * period,
+            "ramp": BIAS_RAMP * period}
+
+
+def bias_parameters(sizes, level):
+    """The .param lines of the bias benches for a loaded design and its baseband level."""
+    where = sizes["source"]
+    for table in ("lo", "tia", "bias"):
+        if table not in sizes:
+            raise DesignError(f"design file {where} has no [{table}] table, which the bias bench needs")
+    tia = sizes["tia"]
+    timing = bias_timing()
+    values = {
+        "edge": CLOCK_EDGE,
+        "ramp": timing["ramp"],
+        "step": timing["step"],
+        "stop": timing["stop"],
+        "clock_period": 1 / CLOCK,
+        "clock_width": 1 / (2 * CLOCK) - CLOCK_EDGE,
+        "level": level,
+        **{f"code{bit}": (tia["default_code"] >> bit) & 1 for bit in range(3)},
+        **{f"{kind}_{key}": tia[f"{kind}_{key}"] for kind in ("nfet", "pfet") for key in ("width", "length", "fingers")},
+    }
+    lines = [f"* bias bench parameters from {Path(where).name}, written by jerboa.benches"]
+    lines += [f".param {name}={value:.15g}" for name, value in values.items()]
+    return "\n".join(lines) + "\n"
+
+
+def write_bias_parameters(design_path, out):
+    out = Path(out)
+    text = bias_parameters(design.load(design_path), baseband_level(design.read(design_path), design_path))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
+def settled_at(time, value, low, high):
+    """The time after which value stays within low to high, or None when its last sample lies outside."""
+    outside = np.flatnonzero((value < low) | (value > high))
+    if outside.size == 0:
+        return float(time[0])
+    if outside[-1] == value.size - 1:
+        return None
+    return float(time[outside[-1] + 1])
+
+
+def latest(settling):
+    """Name and time of the quantity that settles last, from a table of settling times."""
+    name = max(settling, key=settling.get)
+    return name, settling[name]
+
+
+def bias_figures(time, columns, vdd):
+    """The bias bench's figures from a record of the whole run."""
+    period = 1 / LO
+    timing = bias_timing()
+    if abs(time[0]) > timing["step"] or abs(time[-1] - timing["stop"]) > GRID_TOLERANCE * timing["step"]:
+        raise DesignError(f"the bias record spans {time[0] * LO:.3f} to {time[-1] * LO:.3f} LO periods, "
+                          f"not 0 to {BIAS_SETTLING + BIAS_CHECK}")
+    window = time >= time[-1] - BIAS_CHECK * period
+    reference = mean(time[window], columns[BIAS_REFERENCE][window])
+    if reference < IREF_STARTED:
+        raise DesignError(f"the reference has not started: it carries {reference * 1e6:.3g} uA at the end of the run")
+    vboost = columns[BIAS_VBOOST]
+    low, high = VBOOST_WINDOW
+    final = vboost[window]
+    if final.min() < low or final.max() > high:
+        raise DesignError(f"VBOOST lies at {final.min():.3f} to {final.max():.3f} V at the end of the run, "
+                          f"outside {low} to {high} V")
+    vb = mean(time[window], columns[BIAS_VB][window])
+    settling = {
+        "vboost": settled_at(time, vboost, low, high),
+        "vb": settled_at(time, columns[BIAS_VB], vb - VB_SETTLED, vb + VB_SETTLED),
+        "iref": settled_at(time, columns[BIAS_REFERENCE], reference * (1 - IREF_SETTLED),
+                           reference * (1 + IREF_SETTLED)),
+    }
+    name, last = latest(settling)
+    if last is None or last > BIAS_SETTLING * period:
+        raise DesignError(f"{name} settles {last * LO:.1f} LO periods after the start, "
+                          f"past the {BIAS_SETTLING} that the benches allow")
+    return {
+        "iref_ua": reference * 1e6,
+        "tia_ua": -mean(time[window], columns[BIAS_LOAD][window]) * 1e6,
+        "vb_v": vb,
+        "vbp_v": mean(time[window], columns[BIAS_VBP][window]),
+        "vboost_v": mean(time[window], final),
+        "vboost_ripple_mv": (final.max() - final.min()) * 1e3,
+        "vboost_settle_periods": settling["vboost"] * LO,
+        "settle_periods": last * LO,
+        "power_uw": vdd * mean(time[window], -columns[BIAS_SUPPLY][window]) * 1e6,
+    }
+
+
+def bias_report(folder, vdd):
+    """The lines that the bias bench's post-script prints, from the record in folder."""
+    where = f"the bias bench in {folder}"
+    time, columns = read_record(Path(folder) / BIAS_RECORD, BIAS_VECTORS, where)
+    figures = bias_figures(time, columns, vdd)
+    return [f"{name} = {value:.6g}" for name, value in figures.items()]
+
+
 def supply(text):
     try:
         value = float(text)
@@ -426,11 +581,11 @@ def supply(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jerboa.benches")
     commands = parser.add_subparsers(dest="what", required=True)
-    for name, bench in (("parameters", "path"), ("lo-parameters", "lo")):
+    for name, bench in (("parameters", "path"), ("lo-parameters", "lo"), ("bias-parameters", "bias")):
         writer = commands.add_parser(name, help=f"write the {bench} bench's .param file for a design")
         writer.add_argument("design")
         writer.add_argument("out")
-    for bench in ("path", "lo"):
+    for bench in ("path", "lo", "bias", "preview"):
         post = commands.add_parser(bench, help=f"print the {bench} bench's figures from a run's folder")
         post.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
         post.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
@@ -438,8 +593,9 @@ def main(argv=None):
     mismatch.add_argument("folder")
     mismatch.add_argument("--design", required=True, help="the design file that gives the switches' turn-on level")
     arguments = parser.parse_args(argv)
-    writers = {"parameters": write_path_parameters, "lo-parameters": write_lo_parameters}
-    reports = {"path": path_report, "lo": lo_report}
+    writers = {"parameters": write_path_parameters, "lo-parameters": write_lo_parameters,
+               "bias-parameters": write_bias_parameters}
+    reports = {"path": path_report, "lo": lo_report, "bias": bias_report, "preview": preview_report}
 
     def work():
         if arguments.what == "iq":

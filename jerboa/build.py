@@ -12,7 +12,8 @@ from jerboa.layout import mixer
 CELLS = ("jerboa_mixer",)
 DRAWERS = {"jerboa_mixer": mixer.draw}
 # cells with a netlist and no layout yet, each written when the design holds its table
-SCHEMATICS = {"jerboa_tia": "tia", "jerboa_lo": "lo"}
+SCHEMATICS = {"jerboa_tia": ("tia",), "jerboa_lo": ("lo",), "jerboa_bias": ("bias", "tia"),
+              "jerboa_rx": ("lo", "tia", "bias")}
 
 
 def build(design_path, out, kit_name=None):
@@ -32,7 +33,7 @@ def build(design_path, out, kit_name=None):
         for cell in CELLS:
             (scratch / "netlist" / f"{cell}.spice").write_text(netlist.WRITERS[cell](sizes, kit))
             DRAWERS[cell](sizes, kit).write(str(scratch / "gds" / f"{cell}.gds"))
-        schematics = [cell for cell, table in SCHEMATICS.items() if table in sizes]
+        schematics = [cell for cell, tables in SCHEMATICS.items() if all(table in sizes for table in tables)]
         for cell in schematics:
             (scratch / "netlist" / f"{cell}.spice").write_text(netlist.WRITERS[cell](sizes, kit))
         for kind in ("netlist", "gds"):

@@ -136,11 +136,35 @@ def positive(path, name, sizes, allowed=()):
     return sizes
 
 
+# um and counts. The reference core is a copy of a TIA half at core_share of its widths; its wide
+# nfet is core_ratio unit nfets, and Vb sits divider_below of divider_below + divider_above
+# resistor units from the replica level towards VDD.
+BIAS_KEYS = {
+    "core_share": float,
+    "core_ratio": int,
+    "reference_width": float,
+    "reference_length": float,
+    "replica_pfet_width": float,
+    "replica_pfet_fingers": int,
+    "replica_nfet_width": float,
+    "divider_unit_length": float,
+    "divider_below": int,
+    "divider_above": int,
+    "decoupling_side": float,
+    "flying_side": float,
+    "charge_width": float,
+    "output_width": float,
+    "clamp_width": float,
+    "clamp_length": float,
+    "reservoir_side": float,
+}
+
+
 def load(path):
     """Reads and checks a design file; every size is present, numeric and in range."""
     path = Path(path)
     data = read(path)
-    unknown = sorted(set(data) - {"mixer", "tia", "board", "drive", "lo", *RECORDS})
+    unknown = sorted(set(data) - {"mixer", "tia", "board", "drive", "lo", "bias", *RECORDS})
     if unknown:
         raise DesignError(f"design file {path}: unknown table(s) {', '.join(unknown)}")
     sizes = positive(path, "mixer", section(path, data, "mixer", MIXER_KEYS), ("cin_parasitic",))
@@ -167,6 +191,12 @@ def load(path):
         if lo["driver_stages"] % 2:
             raise DesignError(f"design file {path}: [lo] driver_stages must be even, so lo_k keeps the NOR's sense")
         design["lo"] = lo
+    bias = section(path, data, "bias", BIAS_KEYS, optional=True)
+    if bias is not None:
+        positive(path, "bias", bias)
+        if not 0 < bias["core_share"] <= 1:
+            raise DesignError(f"design file {path}: [bias] core_share must lie above 0 and at most 1")
+        design["bias"] = bias
     drive = section(path, data, "drive", DRIVE_KEYS, optional=True)
     if drive is not None:
         if not drive["gate_low"] < drive["gate_high"]:

@@ -188,4 +188,58 @@ def lo(design, kit):
     )
 
 
-WRITERS = {"jerboa_mixer": mixer, "jerboa_tia": tia, "jerboa_lo": lo}
+def bias(design, kit):
+    for table in ("bias", "tia"):
+        if table not in design:
+            raise DesignError(f"design {Path(design['source']).name} has no [{table}] table, so jerboa_bias "
+                              f"cannot be written")
+    sizes, tia = design["bias"], design["tia"]
+    share = sizes["core_share"]
+
+    def copy(kind):
+        width = snap(tia[f"{kind}_width"] * share)
+        fingers = max(1, round(tia[f"{kind}_fingers"] * share))
+        fet_size(f"core {kind}", kind, width, tia[f"{kind}_length"], fingers)
+        return {"width": number(width), "length": number(tia[f"{kind}_length"]), "fingers": fingers}
+
+    core = {"pfet": copy("pfet"), "nfet": copy("nfet")}
+    unit = float(core["nfet"]["width"])
+    core["wide"] = {"width": number(unit * sizes["core_ratio"]), "fingers": core["nfet"]["fingers"] * sizes["core_ratio"]}
+    fet_size("replica pfet", "pfet", sizes["replica_pfet_width"], tia["pfet_length"], sizes["replica_pfet_fingers"])
+    below, above = sizes["divider_below"], sizes["divider_above"]
+    nodes = ["level", *(f"below{index}" for index in range(1, below)), "vb",
+             *(f"above{index}" for index in range(1, above)), "vdd"]
+    for key in ("reference_width",):
+        if sizes[key] < NARROWEST_RESISTOR - 1e-9:
+            raise DesignError(f"[bias] {key} of {sizes[key]} um is under the kit's {NARROWEST_RESISTOR} um")
+    return environment().get_template("jerboa_bias.spice").render(
+        source=Path(design["source"]).name,
+        nfet=DEVICES["nfet_lvt"],
+        pfet=DEVICES["pfet_lvt"],
+        pfet_standard=DEVICES["pfet"],
+        mim=DEVICES["mim"],
+        xhigh=RESISTORS["xhigh"],
+        share=number(share),
+        ratio=sizes["core_ratio"],
+        core=core,
+        reference={"width": number(sizes["reference_width"]), "length": number(sizes["reference_length"])},
+        replica={"pfet_width": number(sizes["replica_pfet_width"]), "pfet_fingers": sizes["replica_pfet_fingers"],
+                 "nfet_width": number(sizes["replica_nfet_width"])},
+        divider=list(zip(nodes[:-1], nodes[1:])),
+        above=above,
+        narrowest=number(NARROWEST_RESISTOR),
+        unit_length=number(sizes["divider_unit_length"]),
+        **{key: number(sizes[key]) for key in ("decoupling_side", "flying_side", "charge_width", "output_width",
+                                               "clamp_width", "clamp_length", "reservoir_side")},
+    )
+
+
+def rx(design, kit):
+    missing = [table for table in ("lo", "tia", "bias") if table not in design]
+    if missing:
+        raise DesignError(f"design {Path(design['source']).name} has no [{'], ['.join(missing)}] table, "
+                          f"so jerboa_rx cannot be composed")
+    return environment().get_template("jerboa_rx.spice").render(source=Path(design["source"]).name)
+
+
+WRITERS = {"jerboa_mixer": mixer, "jerboa_tia": tia, "jerboa_lo": lo, "jerboa_bias": bias, "jerboa_rx": rx}

@@ -47,6 +47,7 @@ LAYERS = {
 DEVICES = {
     "nfet_lvt": "sky130_fd_pr__nfet_01v8_lvt",
     "pfet_lvt": "sky130_fd_pr__pfet_01v8_lvt",
+    "pfet": "sky130_fd_pr__pfet_01v8",
     "mim": "sky130_fd_pr__cap_mim_m3_1",
     "res_high": "sky130_fd_pr__res_high_po",
     "res_xhigh": "sky130_fd_pr__res_xhigh_po",

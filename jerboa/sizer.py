@@ -32,6 +32,7 @@ FIELDS = {
             "shifter_pfet": list},
     "lo": {**{key: float for key in design.LO_KEYS if key not in ("cc", "rb_width", "rb_length", "vb")},
            "driver_stages": float, "wiring": float, "rb_settling": float, "delay_sigma": float},
+    "bias": {key: float for key in design.BIAS_KEYS},
 }
 # the limits of the specification that the sizer closes
 ROWS = ("s11", "gain", "nf", "power")
@@ -709,6 +710,8 @@ def size(spec, corners):
         # the LO's own estimate in place of its reserve; the sizer's closure still holds the reserve
         figures["total_with_lo_uw"] = figures["power_uw"]["total"] - figures["power_uw"]["lo other"] \
             - figures["power_uw"]["lo gates"] + sum(figures["lo_power_uw"].values())
+    # the bias cell's sizes stand as the specification gives them
+    sizes["bias"] = {key: kind(spec["bias"][key]) for key, kind in design.BIAS_KEYS.items()}
     predicted["tt"]["lo_iq_delay_sigma_ps"] = lo.iq_sigma * 1e12
     predicted["tt"]["lo_iq_sigma_deg"] = 360 * sizer.f0 * lo.iq_sigma
     predicted["tt"]["lo_timing_scale"] = lo.scale

@@ -63,8 +63,8 @@ def write_record(folder, phases=None, time=None, drop=None):
     return folder
 
 
-def post(folder, capsys, vdd=str(VDD)):
-    status = benches.main(["lo", str(folder), "--vdd", vdd])
+def post(folder, capsys, vdd=str(VDD), bench="lo"):
+    status = benches.main([bench, str(folder), "--vdd", vdd])
     printed = capsys.readouterr()
     return status, printed.out, printed.err
 
@@ -73,14 +73,14 @@ def figures(text):
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
 
 
-def passes(folder, capsys):
-    status, out, err = post(folder, capsys)
+def passes(folder, capsys, bench="lo"):
+    status, out, err = post(folder, capsys, bench=bench)
     assert status == 0, err
     return figures(out)
 
 
-def fails(folder, capsys, message):
-    status, out, err = post(folder, capsys)
+def fails(folder, capsys, message, bench="lo"):
+    status, out, err = post(folder, capsys, bench=bench)
     assert status != 0 and out == "", out
     assert message in err, err
     return err

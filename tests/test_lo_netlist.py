@@ -289,7 +289,7 @@ def start_levels(vdd, vb, start=DIVIDER_START):
     return ".ic " + " ".join(f"v({node})={level:.6g}" for node, level in levels.items())
 
 
-def deck(kit, corner, extra, sizes, start=DIVIDER_START, library=None):
+def deck(kit, corner, extra, sizes, start=DIVIDER_START, library=None, ramp=None):
     vdd = number(corner.vdd)
     clock = PERIOD / 2
     # 50% at VDD/2: the plateau is half a clock period less one edge
@@ -301,7 +301,7 @@ def deck(kit, corner, extra, sizes, start=DIVIDER_START, library=None):
         f".temp {corner.temp:g}",
         f".include {CELL}.spice",
         ".include jerboa_mixer.spice",
-        f"vdd vdd 0 dc {vdd}",
+        f"vdd vdd 0 pwl(0 0 {ramp:.9g} {vdd})" if ramp else f"vdd vdd 0 dc {vdd}",
         f"vclkp clk_p 0 pulse(0 {vdd} 0 {EDGE:.6g} {EDGE:.6g} {plateau:.9g} {clock:.9g})",
         f"vclkn clk_n 0 pulse({vdd} 0 0 {EDGE:.6g} {EDGE:.6g} {plateau:.9g} {clock:.9g})",
         f"vb vb 0 dc {number(sizes['vb'])}",
@@ -309,7 +309,7 @@ def deck(kit, corner, extra, sizes, start=DIVIDER_START, library=None):
         *(f"vbb{phase} bb{phase} 0 dc {BASEBAND}" for phase in PHASES),
         f"xlo clk_p clk_n vb g0 g1 g2 g3 lo0 lo1 lo2 lo3 pump_p pump_n vdd 0 {CELL}",
         "xmixer rf g0 g1 g2 g3 bb0 bb1 bb2 bb3 0 jerboa_mixer",
-        start_levels(corner.vdd, sizes["vb"], start),
+        start_levels(corner.vdd, sizes["vb"], start) if start else "",
         f".tran {step:.9g} {(SETTLING + RECORDED) * PERIOD:.9g} {SETTLING * PERIOD:.9g} {step:.9g}",
         ".control",
         "set wr_singlescale",
@@ -796,4 +796,14 @@ def test_lo_runs_at_ss_cold_on_the_other_model_library(sized, kit, tmp_path):
     library = f".lib {kit.tech / 'ngspice' / 'sky130.lib.spice'} ss"
     divides(record(kit, corner, tmp_path, WRITERS[CELL](sized, kit), WRITERS["jerboa_mixer"](sized, kit), sized["lo"],
                    [], library=library, allowed=[OTHER_LIBRARY_WARNING]))
+
+
+@pytest.mark.xfail(strict=True, reason="miss:lo:divider_mode, on a supply ramp the divider falls into its "
+                                       "wrong mode, lo1 and lo3 pulsing on every clock period")
+def test_divider_starts_on_a_ramped_supply(sized, kit, tmp_path):
+    # the supply rises over 5 LO periods from 0 V, inside the settling, with no initial state forced on
+    # the divider
+    corner = corner_named("tt")
+    divides(record(kit, corner, tmp_path, WRITERS[CELL](sized, kit), WRITERS["jerboa_mixer"](sized, kit), sized["lo"],
+                   corner_files(kit)["tt"], start=None, ramp=5 * PERIOD))
 

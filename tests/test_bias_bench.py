@@ -1,0 +1,127 @@
+import numpy as np
+import pytest
+
+from jerboa import benches
+
+import test_lo_bench as lo_bench
+
+VDD = 1.0
+PERIOD = 1 / benches.LO
+SETTLED_VBOOST = 1.55
+REFERENCE = 5e-6
+VB = 0.86
+# the synthetic levels settle by this many LO periods unless a case says otherwise
+SETTLES = 300
+
+
+def record_time():
+    timing = benches.bias_timing()
+    return np.arange(round(timing["stop"] / timing["step"]) + 1) * timing["step"]
+
+
+def approach(time, final, settles, start=0.0):
+    """A level that rises linearly from start to final over settles LO periods, then stays."""
+    return start + (final - start) * np.clip(time / (settles * PERIOD), 0, 1)
+
+
+def write_record(folder, vboost=None, vb=None, reference=None, drop=None, time=None):
+    time = record_time() if time is None else time
+    columns = {
+        benches.BIAS_VBOOST: approach(time, SETTLED_VBOOST, SETTLES) if vboost is None else vboost,
+        benches.BIAS_VB: approach(time, VB, SETTLES) if vb is None else vb,
+        benches.BIAS_VBP: approach(time, 0.45, SETTLES),
+        benches.BIAS_SUPPLY: -approach(time, 20e-6, SETTLES),
+        benches.BIAS_LOAD: -approach(time, 17e-6, SETTLES),
+        benches.BIAS_REFERENCE: approach(time, REFERENCE, SETTLES) if reference is None else reference,
+    }
+    # a ripple of 10 mV at the LO on VBOOST
+    columns[benches.BIAS_VBOOST] = columns[benches.BIAS_VBOOST] + 5e-3 * np.sin(2 * np.pi * benches.LO * time)
+    names = [name for name in benches.BIAS_VECTORS if name != drop]
+    data = np.column_stack([time, time, *(columns[name] for name in names)])
+    np.savetxt(folder / benches.BIAS_RECORD, data, fmt="%.12e", header=" ".join(["time", "time", *names]),
+               comments=" ")
+    return folder
+
+
+def passes(folder, capsys):
+    return lo_bench.passes(folder, capsys, bench="bias")
+
+
+def fails(folder, capsys, message):
+    return lo_bench.fails(folder, capsys, message, bench="bias")
+
+
+def test_settled_levels(tmp_path, capsys):
+    found = passes(write_record(tmp_path), capsys)
+    assert found["vboost_v"] == pytest.approx(SETTLED_VBOOST, abs=1e-3)
+    assert found["vboost_ripple_mv"] == pytest.approx(10.0, abs=0.1)
+    assert found["iref_ua"] == pytest.approx(REFERENCE * 1e6, rel=1e-3)
+    assert found["tia_ua"] == pytest.approx(17.0, rel=1e-3)
+    assert found["vb_v"] == pytest.approx(VB, abs=1e-4)
+    assert found["power_uw"] == pytest.approx(20.0, rel=1e-3)
+    # VBOOST enters the window at 1.4 V, 1.4 / 1.55 of the way up its ramp
+    assert found["vboost_settle_periods"] == pytest.approx(SETTLES * (1.4 + 5e-3) / SETTLED_VBOOST, abs=2)
+    # Vb comes within 5 mV of its level last, after VBOOST and the reference's 2% at 98% of its ramp
+    assert found["settle_periods"] == pytest.approx(SETTLES * (1 - benches.VB_SETTLED / VB), abs=0.1)
+
+
+@pytest.mark.parametrize("settles, passing", [(benches.BIAS_SETTLING - 1, True), (benches.BIAS_SETTLING + 1, False)])
+def test_settling_just_inside_and_past_the_window(tmp_path, capsys, settles, passing):
+    # the reference sits 10% low until settles periods and then steps to its level
+    time = record_time()
+    write_record(tmp_path, reference=np.where(time < settles * PERIOD, 0.9 * REFERENCE, REFERENCE))
+    if passing:
+        assert passes(tmp_path, capsys)["settle_periods"] == pytest.approx(settles, abs=0.1)
+    else:
+        fails(tmp_path, capsys, f"iref settles {settles:.1f} LO periods after the start, past the "
+                                f"{benches.BIAS_SETTLING} that the benches allow")
+
+
+def test_vboost_entering_its_window_late_fails(tmp_path, capsys):
+    # the last BIAS_CHECK periods must lie inside the window whole
+    time = record_time()
+    vboost = np.where(time < (benches.BIAS_SETTLING + 1) * PERIOD, 1.2, SETTLED_VBOOST)
+    fails(write_record(tmp_path, vboost=vboost), capsys, "at the end of the run, outside 1.4 to 1.7 V")
+
+
+@pytest.mark.parametrize("late", ["vboost", "vb", "reference"])
+def test_latest_settling_in_any_order(tmp_path, capsys, late):
+    time = record_time()
+    # each steps to its level, the late one at 800 periods and the others at 600
+    steps = {"vboost": 600, "vb": 600, "reference": 600}
+    steps[late] = 800
+    write_record(tmp_path, vboost=np.where(time < steps["vboost"] * PERIOD, 1.2, SETTLED_VBOOST),
+                 vb=np.where(time < steps["vb"] * PERIOD, 0.5, VB),
+                 reference=np.where(time < steps["reference"] * PERIOD, 0.5 * REFERENCE, REFERENCE))
+    found = passes(tmp_path, capsys)
+    assert found["settle_periods"] == pytest.approx(800, abs=0.1)
+    assert found["vboost_settle_periods"] == pytest.approx(steps["vboost"], abs=0.1)
+    assert benches.latest({"a": 1.0, "b": 2.0}) == ("b", 2.0) and benches.latest({"b": 2.0, "a": 1.0}) == ("b", 2.0)
+
+
+def test_reference_stuck_at_zero_fails(tmp_path, capsys):
+    fails(write_record(tmp_path, reference=np.full(record_time().size, 1e-12)), capsys,
+          "the reference has not started")
+
+
+@pytest.mark.parametrize("level", [1.72, 1.38])
+def test_vboost_outside_the_window_fails(tmp_path, capsys, level):
+    fails(write_record(tmp_path, vboost=approach(record_time(), level, SETTLES)), capsys, "outside 1.4 to 1.7 V")
+
+
+def test_missing_record_fails(tmp_path, capsys):
+    fails(tmp_path, capsys, "wrote no")
+
+
+def test_garbled_record_fails(tmp_path, capsys):
+    (tmp_path / benches.BIAS_RECORD).write_text(" time time v(vboost)\n 0 0 not-a-number\n")
+    fails(tmp_path, capsys, "cannot be read")
+
+
+def test_missing_vector_fails(tmp_path, capsys):
+    fails(write_record(tmp_path, drop=benches.BIAS_REFERENCE), capsys, "does not hold the expected vectors")
+
+
+def test_short_record_fails(tmp_path, capsys):
+    time = record_time()
+    fails(write_record(tmp_path, time=time[: time.size // 2]), capsys, "the bias record spans")
