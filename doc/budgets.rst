@@ -143,6 +143,9 @@ Whole runs
    * - ``taskset -c 0,1 bash .ci/run``, clean clone of b3e8e07
      - 9 min 10 s
      - 55 min
+   * - ``.ci/run``, 8 cores, clean clone of cb638a9
+     - 8 min 2 s
+     - 25 min
 
 At e538b4f the pytest suite took 69 s on 8 cores and 80 s on two. At 36e7948,
 with the equation model's tests and their ngspice benches, it took 86 s on 8
@@ -151,7 +154,8 @@ cores, and 103 s at 48c8378 while ``make study-mixer-sweep`` ran beside it. At
 180 s in CI, and the sizer ran in 15.2 s there before the build. At 3f29b54,
 with the LO netlist's corner runs and the fault's own check, it took 282 s in
 CI. At b3e8e07 on two cores it took 350 s, after 84 s for the device tables,
-and the one signoff run took 84 s of wall time.
+and the one signoff run took 84 s of wall time. At cb638a9, with the bias
+cell's operating points, it took 363 s on 8 cores.
 tests/test_devices.py alone took 24 s on 8 cores in the working tree of that
 commit, most of it in its second simulations and the repeated mismatch run.
 

@@ -133,13 +133,15 @@ Every corner meets the specification's S11 and gain at schematic level. At tt
 the model and the bench agree within 0.5 dB in S11 and 0.1 dB in gain. At the
 other corners the bench's TIA current differs from the design's by up to 26%,
 because vbp comes from a pfet diode whose Vsd is not the TIA pfet's, and the
-gain follows the current by about 1 dB. The bias cell will set that current,
-and the sizer's power table already assumes the constant-gm spread.
+gain follows the current by about 1 dB. The bias cell sets that current in
+the front end, with a wider spread than the sizer's power table assumes
+(doc/bias.rst).
 
 What is missing
 ---------------
 
-The LO's power closure, the bias cell and the TIA's layout are not built, and
+The LO's power closure, the sizing of the bias cell and the layouts of the
+TIA, LO and bias cells are not built, and
 the wiring resistance of the switches is taken from a probe of the extracted
 first sizing, not measured on this design. The path bench on the extracted
 mixer was run once, at tt on the hand-made design
