@@ -115,10 +115,10 @@ Its post-script in ``jerboa.benches`` prints the reference current, the TIA
 half's current, Vb, vbp and VBOOST as means over the last 50 LO periods,
 VBOOST's ripple there, the LO period after which VBOOST stays inside 1.4 to
 1.7 V, the latest period after which VBOOST, Vb (within 5 mV) and the reference
-(within 2%) have all settled, and the cell's power from its supply. It fails
-when the reference carries under 1 uA, when VBOOST leaves the window in the
-last 50 periods, or when anything settles after the 1000 LO periods that the
-other benches allow for settling.
+(within 2%) have all settled, and VDD times the mean current of the cell's
+supply. It fails when the reference carries under 1 uA, when VBOOST leaves the
+window in the last 50 periods, or when anything settles after the 1000 LO
+periods that the other benches allow for settling.
 
 Results at five corners
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -139,7 +139,7 @@ so the table gives them once, with the settling of each start.
      - VBOOST (V)
      - VBOOST in window, ramp / all-off (LO periods)
      - all settled, ramp / all-off (LO periods)
-     - power (uW)
+     - supply power (uW)
    * - tt
      - 3.40
      - 17.09
@@ -201,9 +201,11 @@ pfets sit at different Vsd, VDD less vbp and VDD less the unit nfet's gate,
 and at L = 0.5 um that skews the 1:1 mirror, so gm R of the core does not stay
 constant (design review, finding 5). The spread is wider than the sizer's,
 which takes the TIA's power at ff_hot as 112 uW where the bench's current
-gives 122 uW. The bias cell's own power is 9.0 uW at tt and 25.3 uW at
-ff_hot, within the plan's 30 and 40 uW for the bias, the pump and the level
-shifters.
+gives 122 uW. The bias cell's supply carries 9.0 uW at tt and 25.3 uW at
+ff_hot. That figure is net of the current that the clamp returns from VBOOST
+into VDD, and the pump's charge comes from the LO's pump inverters on the LO's
+own supply, which this bench does not count. So it is not yet the cell's share
+of the plan's 30 and 40 uW for the bias, the pump and the level shifters.
 
 ``make bias-crossing`` ran the ramp bench once more at ss, -40 C and 0.95 V,
 from the deck that signoff wrote for ss_cold with the supply lowered. VBOOST
