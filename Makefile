@@ -106,11 +106,11 @@ lo-corners: bench-parameters
 	benches/corners.sh $(PYTHON) lo gap_ps
 
 .PHONY: bias-corners
+# both starts run, and the target fails if either missed at a corner
+bias-corners: bench-parameters
+	benches/corners.sh $(PYTHON) bias vboost_v; ramp=$$?; benches/corners.sh $(PYTHON) bias_off vboost_v && exit $$ramp
+
 # the bias bench from a supply ramp at ss, -40 C and 0.95 V, after bias-corners
 .PHONY: bias-crossing
 bias-crossing:
 	benches/crossing.sh $(PYTHON) bias ss_cold 0.95
-
-# both starts run, and the target fails if either missed at a corner
-bias-corners: bench-parameters
-	benches/corners.sh $(PYTHON) bias vboost_v; ramp=$$?; benches/corners.sh $(PYTHON) bias_off vboost_v && exit $$ramp

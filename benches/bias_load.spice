@@ -1,6 +1,6 @@
 * The bias cell with its pump clocked at the LO and its loads, shared by benches/bias.spice and
-* benches/bias_off.spice, which set the supply and the start. Every source follows the bias
-* supply, so nothing drives a node above it while it ramps.
+* benches/bias_off.spice, which set the supplies and the start. The code sources follow the bias
+* supply, so they drive no code switch above it while it ramps.
 .include $ROOT/build/design/bias.param
 xbias pump_p pump_n vbp vb vboost biasvdd 0 jerboa_bias
 

@@ -543,8 +543,11 @@ def bias_figures(time, columns, vdd):
         "iref": settled_at(time, columns[BIAS_REFERENCE], reference * (1 - IREF_SETTLED),
                            reference * (1 + IREF_SETTLED)),
     }
+    unsettled = [name for name, at in settling.items() if at is None]
+    if unsettled:
+        raise DesignError(f"{', '.join(unsettled)} has not settled by the end of the run")
     name, last = latest(settling)
-    if last is None or last > BIAS_SETTLING * period:
+    if last > BIAS_SETTLING * period:
         raise DesignError(f"{name} settles {last * LO:.1f} LO periods after the start, "
                           f"past the {BIAS_SETTLING} that the benches allow")
     return {

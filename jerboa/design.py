@@ -73,6 +73,30 @@ LO_KEYS = {
 
 # parts on the board in front of the rf pin: Lin in nH with its quality factor, the DC block in pF
 BOARD_KEYS = {"lin": float, "lin_q": float, "dc_block": float}
+
+# um and counts. The reference core is a copy of a TIA half at core_share of its widths; its wide
+# nfet is core_ratio unit nfets, and Vb sits divider_below of divider_below + divider_above
+# resistor units from the replica level towards VDD.
+BIAS_KEYS = {
+    "core_share": float,
+    "core_ratio": int,
+    "reference_width": float,
+    "reference_length": float,
+    "replica_pfet_width": float,
+    "replica_pfet_fingers": int,
+    "replica_nfet_width": float,
+    "divider_unit_length": float,
+    "divider_below": int,
+    "divider_above": int,
+    "decoupling_side": float,
+    "flying_side": float,
+    "charge_width": float,
+    "output_width": float,
+    "clamp_width": float,
+    "clamp_length": float,
+    "reservoir_side": float,
+}
+
 # switch gate levels in V over the baseband level, until the LO sizer owns them
 DRIVE_KEYS = {"gate_high": float, "gate_low": float}
 # tables that a design file may hold besides the sizes
@@ -134,30 +158,6 @@ def positive(path, name, sizes, allowed=()):
         if value <= 0 and key not in allowed:
             raise DesignError(f"design file {path}: [{name}] {key} must be positive, not {value}")
     return sizes
-
-
-# um and counts. The reference core is a copy of a TIA half at core_share of its widths; its wide
-# nfet is core_ratio unit nfets, and Vb sits divider_below of divider_below + divider_above
-# resistor units from the replica level towards VDD.
-BIAS_KEYS = {
-    "core_share": float,
-    "core_ratio": int,
-    "reference_width": float,
-    "reference_length": float,
-    "replica_pfet_width": float,
-    "replica_pfet_fingers": int,
-    "replica_nfet_width": float,
-    "divider_unit_length": float,
-    "divider_below": int,
-    "divider_above": int,
-    "decoupling_side": float,
-    "flying_side": float,
-    "charge_width": float,
-    "output_width": float,
-    "clamp_width": float,
-    "clamp_length": float,
-    "reservoir_side": float,
-}
 
 
 def load(path):

@@ -206,12 +206,13 @@ def bias(design, kit):
     unit = float(core["nfet"]["width"])
     core["wide"] = {"width": number(unit * sizes["core_ratio"]), "fingers": core["nfet"]["fingers"] * sizes["core_ratio"]}
     fet_size("replica pfet", "pfet", sizes["replica_pfet_width"], tia["pfet_length"], sizes["replica_pfet_fingers"])
+    fet_size("replica nfet", "nfet", sizes["replica_nfet_width"], tia["nfet_length"], 1)
+    if sizes["reference_width"] < NARROWEST_RESISTOR - 1e-9:
+        raise DesignError(f"[bias] reference_width of {sizes['reference_width']} um is under the kit's "
+                          f"{NARROWEST_RESISTOR} um")
     below, above = sizes["divider_below"], sizes["divider_above"]
     nodes = ["level", *(f"below{index}" for index in range(1, below)), "vb",
              *(f"above{index}" for index in range(1, above)), "vdd"]
-    for key in ("reference_width",):
-        if sizes[key] < NARROWEST_RESISTOR - 1e-9:
-            raise DesignError(f"[bias] {key} of {sizes[key]} um is under the kit's {NARROWEST_RESISTOR} um")
     return environment().get_template("jerboa_bias.spice").render(
         source=Path(design["source"]).name,
         nfet=DEVICES["nfet_lvt"],

@@ -73,6 +73,9 @@ def load_specification(path=SPECIFICATION, limits=devices.LIMITS):
     unknown = sorted(set(data) - set(FIELDS))
     if unknown:
         raise DesignError(f"specification {path}: unknown table(s) {', '.join(unknown)}")
+    for key, kind in design.BIAS_KEYS.items():
+        if kind is int and not spec["bias"][key].is_integer():
+            raise DesignError(f"specification {path}: [bias] {key} must be a whole number, not {spec['bias'][key]}")
     for table, key in (("mixer", "switch_widths"), ("tia", "currents")):
         first, last, step = ranged(spec[table][key], f"[{table}] {key}")
         spec[table][key] = [first + index * step for index in range(round((last - first) / step) + 1)]

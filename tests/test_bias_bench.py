@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -97,6 +100,23 @@ def test_latest_settling_in_any_order(tmp_path, capsys, late):
     assert found["settle_periods"] == pytest.approx(800, abs=0.1)
     assert found["vboost_settle_periods"] == pytest.approx(steps["vboost"], abs=0.1)
     assert benches.latest({"a": 1.0, "b": 2.0}) == ("b", 2.0) and benches.latest({"b": 2.0, "a": 1.0}) == ("b", 2.0)
+
+
+def test_vb_moving_at_the_end_fails(tmp_path, capsys):
+    # Vb steps by 20 mV on the last sample, outside its band about the final mean
+    vb = approach(record_time(), VB, SETTLES)
+    vb[-1] += 0.02
+    fails(write_record(tmp_path, vb=vb), capsys, "vb has not settled by the end of the run")
+
+
+@pytest.mark.parametrize("deck", ["bias.spice", "bias_off.spice"])
+def test_decks_record_the_vectors_the_post_reads(deck):
+    benches_folder = Path(__file__).parent.parent / "benches"
+    recorded = re.search(r"(?m)^wrdata (\S+) (.*)$", (benches_folder / deck).read_text())
+    assert recorded and recorded.group(1) == benches.BIAS_RECORD
+    assert recorded.group(2).split() == ["time", *benches.BIAS_VECTORS]
+    saved = re.search(r"(?m)^\.save (.*)$", (benches_folder / "bias_load.spice").read_text())
+    assert saved and saved.group(1).split() == benches.BIAS_VECTORS
 
 
 def test_reference_stuck_at_zero_fails(tmp_path, capsys):

@@ -7,6 +7,7 @@ import pytest
 from jerboa import DesignError, design, devices, pdk, spice
 from jerboa.netlist import WRITERS
 
+from test_lo_netlist import by_name
 from test_tia_netlist import corner_files, instances, kit_subcircuits
 
 CASES = Path(__file__).parent / "cases"
@@ -33,10 +34,6 @@ def sized():
 @pytest.fixture(scope="module")
 def netlist(sized, kit):
     return WRITERS[CELL](sized, kit)
-
-
-def by_name(found):
-    return {name: (nodes, model_name, parameters) for name, nodes, model_name, parameters in found}
 
 
 def test_subckt_line(netlist):

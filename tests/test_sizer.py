@@ -172,6 +172,7 @@ def test_missing_and_garbled_specifications(tmp_path, capsys):
     ({"tia__pfet_length": 0.3}, "at least 0.35"),
     ({"signal__band": [440.0, 450.0]}, "band must hold"),
     ({"tia__coupling": 1.0}, "between 0 and 1"),
+    ({"bias__core_ratio": 4.5}, "[bias] core_ratio must be a whole number"),
 ])
 def test_specification_values_refused(tmp_path, capsys, change, message):
     out = tmp_path / "design.json"
