@@ -114,3 +114,8 @@ bias-corners: bench-parameters
 .PHONY: bias-crossing
 bias-crossing:
 	benches/crossing.sh $(PYTHON) bias ss_cold 0.95
+
+# the lo bench at ss, -40 C and 0.95 V, after lo-corners
+.PHONY: lo-crossing
+lo-crossing:
+	benches/crossing.sh $(PYTHON) lo ss_cold 0.95

@@ -11,7 +11,7 @@ set wr_vecnames
 option numdgt=12
 run
 linearize
-wrdata record.txt time v(vboost) v(vb) v(vbp) i(vbias) i(vtia) @m.xbias.xnreference.msky130_fd_pr__nfet_01v8_lvt[id]
+wrdata record.txt time v(vboost) v(vb) v(vbp) i(vbias) i(vtia) @m.xbias.xnreference.msky130_fd_pr__nfet_01v8_lvt[id] i(vpumpp) i(vpumpn) @m.xbias.xshunt.msky130_fd_pr__pfet_01v8_lvt[id]
 * CPU time of the analyses
 rusage time
 .endc

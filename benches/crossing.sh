@@ -12,7 +12,10 @@ run="build/crossing/${bench}_${corner}_$vdd"
 rm -rf "$run"; mkdir -p "$run"
 cp "$source/cells.spice" "$run/"
 sed "s/^\.param vdd=.*/.param vdd=$vdd/" "$source/run.sp" > "$run/run.sp"
-( cd "$run" && printf 'set num_threads=1\n' > .spiceinit && ngspice -b run.sp > run.log 2>&1 ) || { echo "ngspice failed in $run"; exit 1; }
+# the kit's ngspice mode, as signoff sim and jerboa.spice run it, with one thread
+init=$(PYTHONPATH=. "$python" -c 'from jerboa.spice import INIT; print("\n".join(INIT))')
+[ -n "$init" ] || { echo "no ngspice settings from jerboa.spice"; exit 1; }
+( cd "$run" && printf '%s\n' "$init" > .spiceinit && ngspice -b run.sp > run.log 2>&1 ) || { echo "ngspice failed in $run"; exit 1; }
 out="build/$bench/${corner}_$vdd.txt"
 if PYTHONPATH=. "$python" -m jerboa.benches "$bench" "$run" --vdd "$vdd" > "$run/post.log" 2>&1; then
     sed "s/^/$bench./" "$run/post.log" > "$out"; cat "$out"

@@ -34,9 +34,11 @@ The cell
      - MIM flying capacitors on pump_p and pump_n, cross-coupled charge nfets
        and precharge nfets from VDD, cross-coupled output pfets with their
        n-well on VBOOST, and a MIM reservoir
-   * - clamp
-     - a long lvt pfet from VBOOST to VDD, conducting once VBOOST lies a pfet
-       threshold above VDD
+   * - regulated clamp
+     - a res_xhigh_po divider that taps VBOOST at sense_below /
+       (sense_below + sense_above), an nfet pair that compares the tap with
+       Vb, its tail a copy of the reference, and a pfet diode on VBOOST that
+       the shunt pfet mirrors shunt_fingers times from VBOOST into VDD
 
 .. list-table:: Ports
    :header-rows: 1
@@ -73,21 +75,52 @@ the gate resistors.
 
 The doubler's flying capacitors lift each top plate by the pump phase, and the
 output pfets pass the higher plate to VBOOST. The switches' own capacitance on
-each top plate divides the kick, so VBOOST settles near 1.65 times VDD rather
-than twice it, and the clamp only trims the highest corners. The charge and
-precharge nfets need a p-well on VDD inside a deep n-well; with their p-well
-on ground the body effect stalled start-up in the trials of the pump.
+each top plate divides the kick, so VBOOST settles well short of twice VDD,
+highest at ss_cold. With a diode clamp, on the commit that added the cell, it
+settled at 1.76 V at ss_cold and 1.42 V at fs_hot. The charge and precharge
+nfets need a p-well on VDD inside a deep n-well; with their p-well on ground
+the body effect stalled start-up in the trials of the pump.
+
+The clamp holds VBOOST where its tap meets Vb, 0.855 V times 17/9, or about
+1.62 V. Vb varies by 17 mV over the corners, so the clamp's level does not
+follow a threshold as a diode clamp's would. The pair steers its tail current
+between VDD and the pfet diode on VBOOST, and the shunt mirrors the diode's
+share four times, so the shunt's current rises smoothly as the tap climbs past
+Vb. VBOOST is the loop's only slow node, which keeps the loop stable without
+a compensation capacitor. Where the pump is weak VBOOST settles below the
+balance point, with the pair still steering part of its tail into the diode,
+so the level spreads by about 0.16 V over the corners. Since the reference
+starts the tail, the shunt does nothing until the reference runs, and until
+Vb has risen the shunt pulls VBOOST down with it. So VBOOST enters its window
+only as Vb rises.
+
+The TIA's level shifters load VBOOST with the off pfet of each cross-coupled
+pair. tests/test_tia_netlist.py holds one TIA's current from VBOOST at 1.7 V
+under 100 nA at every corner. With the shifters' pfets as lvt devices, one TIA
+drew 2.21 uA in that operating point at fs_hot and 1.11 uA at ff_hot, so two
+TIAs took more than the doubler gives there. As standard-threshold pfets they
+draw 1.07 nA at ff_hot and under 0.05 nA at the other corners.
 
 Sizing
 ------
 
 The sizes stand in the [bias] table of specs/jerboa_rx.toml, and the sizer
-copies them into the design. The core's devices follow the TIA's sizes at
-core_share = 0.2. The reference resistor's length, 11.2 um at 1.41 um width,
-was set by an operating point at tt so that a TIA half draws its design
-current of 17 uA there. The sizer does not yet solve that length from the
-tables, and its power closure still holds the bias reserve of the plan; both
-are on the pending list.
+copies them into the design, except the reference resistor's length, which it
+solves. The core's devices follow the TIA's sizes at core_share = 0.2. At tt
+the sizer finds, from the device tables, the drop across XRSET at which the
+unit nfet's Vgs exceeds the wide one's, with the wide nfet's body on the drop
+and its drain at the TIA's level, both carrying core_share times the design
+current. That gives 16.15 kohm, or 10.9 um of res_xhigh_po at 1.41 um width.
+
+The sizer also estimates the cell's power at each corner, branch by branch,
+with the TIA current of its constant-gm projection. The core carries twice
+the reference, the replica the TIA half's current scaled by its pfet's width,
+the divider (VDD - level) over its resistance, and the regulator its tail and
+the sense divider's current. The pump's drive is taken as each flying
+capacitor charged from VDD to 2 VDD - VBOOST twice a period, with VBOOST at
+the clamp's balance point. Its power closure still holds the plan's bias
+reserve, as it holds the LO's, so the estimate is reported beside it and not
+yet closed on (pending list, unbuilt:tool:sizer_bias).
 
 tests/test_bias_netlist.py checks the cell's structure and runs its operating
 point at the five corners with a replica TIA half on vbp. The reference runs
@@ -115,18 +148,24 @@ Its post-script in ``jerboa.benches`` prints the reference current, the TIA
 half's current, Vb, vbp and VBOOST as means over the last 50 LO periods,
 VBOOST's ripple there, the LO period after which VBOOST stays inside 1.4 to
 1.7 V, the latest period after which VBOOST, Vb (within 5 mV) and the reference
-(within 2%) have all settled, and VDD times the mean current of the cell's
-supply. It fails when the reference carries under 1 uA, when VBOOST leaves the
-window in the last 50 periods, or when anything settles after the 1000 LO
+(within 2%) have all settled, the shunt's mean current and the cell's power.
+The power is VDD times the mean current of the cell's supply, which is net of
+what the shunt returns into VDD, plus the pump's drive, VDD times the charge
+that each pump phase delivers into its flying capacitor. The LO's pump
+inverters draw that charge from the LO's supply and take none back. The
+post-script fails when the reference carries under 1 uA, when VBOOST leaves
+the window in the last 50 periods, or when anything settles after the 1000 LO
 periods that the other benches allow for settling.
 
 Results at five corners
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make bias-corners`` ran both benches on the sizer's design of the commit
-that added the cell, at the schematic level, through ``signoff sim ...
---schematic``. The two starts gave the same levels within 1 mV and 0.01 uA,
-so the table gives them once, with the settling of each start.
+that added the regulated clamp, at the schematic level, through ``signoff sim
+... --schematic``. The two starts gave the same currents within 0.01 uA, Vb
+within 2 mV and the power within 0.1 uW, so the table gives those once from
+the ramp, and VBOOST and the settling from each start. The last column is the
+sizer's estimate of the same power.
 
 .. list-table::
    :header-rows: 1
@@ -136,81 +175,105 @@ so the table gives them once, with the settling of each start.
      - TIA half (uA)
      - Vb (V)
      - vbp (V)
-     - VBOOST (V)
+     - VBOOST, ramp / all-off (V)
      - VBOOST in window, ramp / all-off (LO periods)
      - all settled, ramp / all-off (LO periods)
-     - supply power (uW)
+     - shunt (uA)
+     - pump drive (uW)
+     - power (uW)
+     - sizer's estimate (uW)
    * - tt
-     - 3.40
-     - 17.09
-     - 0.853
-     - 0.563
-     - 1.634
-     - 160 / 142
-     - 881 / 856
-     - 9.0
+     - 3.49
+     - 17.52
+     - 0.854
+     - 0.561
+     - 1.536 / 1.537
+     - 415 / 370
+     - 882 / 857
+     - 1.97
+     - 5.94
+     - 18.2
+     - 18.3
    * - ss_cold
-     - not printed
-     - not printed
-     - not printed
-     - not printed
-     - 1.757 to 1.759
-     - never
-     - never
-     - not printed
+     - 1.60
+     - 7.98
+     - 0.854
+     - 0.379
+     - 1.602 / 1.606
+     - 413 / 360
+     - 956 / 942
+     - 1.23
+     - 4.43
+     - 10.6
+     - 13.7
    * - ff_hot
-     - 6.10
-     - 30.52
+     - 6.25
+     - 31.26
      - 0.850
-     - 0.717
-     - 1.492
-     - 174 / 165
-     - 736 / 702
-     - 25.3
+     - 0.715
+     - 1.448 / 1.448
+     - 474 / 437
+     - 737 / 705
+     - 2.43
+     - 6.54
+     - 32.1
+     - 26.3
    * - sf_cold
-     - 1.69
-     - 8.67
+     - 1.73
+     - 8.90
      - 0.847
-     - 0.324
-     - 1.652
-     - 217 / 199
-     - 892 / 865
-     - 7.3
+     - 0.323
+     - 1.487 / 1.488
+     - 527 / 479
+     - 878 / 857
+     - 0.50
+     - 5.07
+     - 12.4
+     - 14.3
    * - fs_hot
-     - 5.59
-     - 27.73
+     - 5.72
+     - 28.38
      - 0.863
-     - 0.778
-     - 1.420
-     - 451 / 440
+     - 0.776
+     - 1.463 / 1.464
+     - 584 / 540
      - 882 / 859
-     - 22.9
+     - 2.04
+     - 6.26
+     - 28.0
+     - 23.3
 
-VBOOST's ripple over the last 50 LO periods is 0.67 to 0.95 mV at every corner
-that settles. At ss_cold VBOOST settles at 1.76 V from both starts, above the
-window, and the post-script fails before it prints the other figures. There
-the switches' capacitance on the top plates is smallest, so the doubler's
-division gives the most, and the clamp conducts least. At fs_hot VBOOST sits
-20 mV above the floor, where the TIAs load it most. Vb, which settles through
-its divider, is the last to settle, within the 1000 LO periods at every corner
-that passes.
+Every corner passes from both starts. VBOOST lies between 1.448 V at ff_hot and
+1.606 V at ss_cold, 48 mV above the window's floor and 94 mV below its top.
+Its ripple over the last 50 LO periods is 1.7 to 2.9 mV. The hot corners sit
+lowest, where the doubler gives least and the shunt still carries 2 to 2.4 uA,
+because the pair's tail, a copy of the reference, is largest there. Vb, which
+settles through its divider, is the last to settle, at 956 LO periods at
+ss_cold from the ramp, 44 periods inside the 1000 that the benches allow. Each
+run took 962 to 1217 s of ngspice's analysis time.
 
-The TIA half draws 30.5 uA at ff_hot, 1.79 times its 17.1 uA at tt, although
+The TIA half draws 31.3 uA at ff_hot, 1.78 times its 17.5 uA at tt, although
 ngspice holds res_xhigh_po flat over temperature. Away from tt the core's two
 pfets sit at different Vsd, VDD less vbp and VDD less the unit nfet's gate,
 and at L = 0.5 um that skews the 1:1 mirror, so gm R of the core does not stay
-constant (design review, finding 5). The spread is wider than the sizer's,
-which takes the TIA's power at ff_hot as 112 uW where the bench's current
-gives 122 uW. The bias cell's supply carries 9.0 uW at tt and 25.3 uW at
-ff_hot. That figure is net of the current that the clamp returns from VBOOST
-into VDD, and the pump's charge comes from the LO's pump inverters on the LO's
-own supply, which this bench does not count. So it is not yet the cell's share
-of the plan's 30 and 40 uW for the bias, the pump and the level shifters.
+constant (design review, finding 5). The spread is wider than the sizer's
+projection, which takes the TIA's power at ff_hot as 112 uW where the bench's
+current gives 125 uW. At tt the half draws 3% over its 17 uA design current,
+which the sizer's resistor was solved for.
+
+The sizer's power estimate is within 1% of the bench at tt, 29% and 15% high
+at ss_cold and sf_cold, and 18% and 17% low at ff_hot and fs_hot. The low
+figures at the hot corners follow from the same narrower projection of the
+TIA current, which every branch but the pump scales with, and from the pump
+term, which takes VBOOST at the clamp's balance point of 1.62 V where the
+bench has 1.45 V. The bias cell's 32 uW at ff_hot stays within the plan's 40
+uW for the bias, the pump and the level shifters.
 
 ``make bias-crossing`` ran the ramp bench once more at ss, -40 C and 0.95 V,
-from the deck that signoff wrote for ss_cold with the supply lowered. VBOOST
-stayed at 0.54 V, far under the window, and the run is listed on the pending
-list.
+from the deck that signoff wrote for ss_cold with the supply lowered. There the
+LO's divider stops (``make lo-crossing``: lo0 crosses VDD/2 twice each LO
+period, so d0 to d3 hold still), the pump phases stay high, and VBOOST stays
+at 0.633 V, far under the window. Both runs are on the pending list.
 
 The whole front end
 -------------------
@@ -220,8 +283,9 @@ The whole front end
 benches/rx_preview.spice drives it with the path bench's source and tone, 1 MHz
 above the LO, and with the 2xLO clock at 866 MHz, so that the LO, VBOOST and
 Vb all come from the cells. ``signoff sim signoff/jerboa_rx.toml rx_preview
---schematic --corner tt`` ran it once on the sizer's design of the commit that
-added the bias cell, for 498 s of ngspice's analysis time. Its post-script
+--schematic --corner tt`` ran it on the sizer's design of the commit that
+added the regulated clamp, for 965 s of ngspice's analysis time. On the commit
+that added the bias cell, with the diode clamp, it had taken 498 s. Its post-script
 takes S11 and the gains as the path bench does, and the power as VDD times the
 supply current plus VDD times the current each clock source delivers.
 
@@ -231,29 +295,32 @@ supply current plus VDD times the current each clock source delivers.
    * - figure
      - value
    * - S11 at the tone (dB)
-     - -27.8
+     - -28.4
    * - gain, I and Q (dB)
-     - 25.4, 25.4
+     - 25.5, 25.5
    * - baseband level (V)
-     - 0.546
+     - 0.548
    * - power with the clock inputs (uW)
-     - 452.7
+     - 452.4
    * - VBOOST (V)
-     - 1.635
+     - 1.542
    * - Vb (V)
      - 0.858
 
 S11 and the gain meet their rows at tt with the LO and the bias of the cells,
 and the power misses the 400 uW row, as the LO's own power predicted
-(doc/lo.rst, miss:lo:power). This preview is not the rx bench, which is planned with the
-iq bench in item 12.
+(doc/lo.rst, miss:lo:power). VBOOST lies within 6 mV of the bias bench's at tt.
+This preview is not the rx bench, which is planned with the iq bench in item
+12.
 
 What is missing
 ---------------
 
-The doubler misses its window at ss_cold and at ss, -40 C and 0.95 V. Its
-level comes from a capacitive division that a diode clamp cannot hold over the
-corners, so the pump likely needs a regulated clamp or a pump clock gated by a
-comparator on VBOOST. The sizer does not yet size the reference resistor or
-count the bias cell's power, the core's mirror lets the TIA current spread
-wider than the sizer assumes, and the layout is not drawn.
+At ss, -40 C and 0.95 V the LO's divider stops, so the pump gets no clock and
+VBOOST falls under its window. The fix belongs to the LO. The clamp wastes its
+shunt current, 0.5 to 2.4 uA over the corners, and the pump's drive for it; a
+pump clock gated by a comparator on VBOOST would spend only what the loads
+take, at the cost of a comparator that settles to a logic level. The core's
+mirror lets the TIA current spread wider than the sizer assumes, the sizer's
+closure still holds the bias reserve, and the layout is not drawn. The bias
+benches run for 16 to 20 CPU minutes a corner, too long for CI as they stand.

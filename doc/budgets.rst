@@ -99,10 +99,12 @@ Bias bench and the front-end preview
 The plan sets no line for the bias bench, which CI does not run. In
 ``make bias-corners`` on the commit that added the bias cell, each run took 253
 to 341 s of ngspice's analysis time for 1050 LO periods, most of it in the LO
-cell that clocks the pump. The preview of ``jerboa_rx`` at tt took 498 s of
-analysis time for 1433 LO periods, against the plan's 3 CPU minutes for one
+cell that clocks the pump. On the commit that added the regulated clamp each
+run took 962 to 1217 s, with ten runs side by side on eight cores. The preview
+of ``jerboa_rx`` at tt took 498 s of analysis time for 1433 LO periods on the
+first commit and 965 s on the second, against the plan's 3 CPU minutes for one
 corner of the rx bench, so the rx bench will need a shorter settling or a short
-form.
+form. We have not yet found which node of the clamp holds the time step down.
 
 Whole runs
 ----------

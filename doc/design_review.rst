@@ -28,10 +28,12 @@ Review of the plan
        1.7 V. The rx bench prints VBOOST, and DC benches drive it directly.
      - The doubler of jerboa_bias clocked by jerboa_lo, from a supply ramp
        and from the all-off state at five corners (``make bias-corners``,
-       doc/bias.rst). VBOOST settles inside the window at four corners and
-       at 1.76 V at ss_cold, past it (miss:bias:vboost_ss_cold). The rx
-       preview at tt takes VBOOST from the pump. The rx and model benches
-       are planned in items 12 and 14.
+       doc/bias.rst). With a diode clamp VBOOST settled at 1.76 V at
+       ss_cold. With the regulated clamp it settles at 1.448 to 1.606 V at
+       every corner from both starts. At ss, -40 C and 0.95 V the LO stops
+       and the pump with it (miss:bias:ss_cold_095). The rx preview at tt
+       takes VBOOST from the pump. The rx and model benches are planned in
+       items 12 and 14.
    * - 2
      - A trnoise NF from about 2 us of record has a bandwidth-time product
        near 2 and scatters by several dB between runs. The 3rd to 9th LO

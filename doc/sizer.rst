@@ -18,6 +18,11 @@ and driver stages for the I/Q delay sigma of the specification, adds the LO's
 Cc, Rb and Vb to the design, and reports its estimate of the whole LO's power
 beside the reserve (doc/lo.rst).
 
+Last, the sizer copies the bias cell's sizes from the specification and solves
+the length of its reference resistor, so that the constant-gm core sets a TIA
+half at its design current at tt. It estimates the bias cell's power at every
+corner by branch and reports it beside the bias reserve (doc/bias.rst).
+
 How it sizes
 ------------
 
@@ -101,8 +106,9 @@ for the larger one of silicon.
 The LO reserve of 110 uW covers the clock inputs, the divider and its data
 inverters, the gating and the drivers' own nodes, and the bias reserve of 30 uW
 at tt scales with the TIA current. The LO's own estimate is far past that
-reserve (doc/lo.rst), so the closure keeps the reserve and the front end's
-power stays open on the pending list.
+reserve (doc/lo.rst), so the closure keeps both reserves and the front end's
+power stays open on the pending list. With the LO's and the bias cell's own
+estimates the front end comes to 540.6 uW at ff_hot.
 
 Results
 -------
@@ -140,8 +146,8 @@ the front end, with a wider spread than the sizer's power table assumes
 What is missing
 ---------------
 
-The LO's power closure, the sizing of the bias cell and the layouts of the
-TIA, LO and bias cells are not built, and
+The power closure on the LO's and the bias cell's own estimates and the
+layouts of the TIA, LO and bias cells are not built, and
 the wiring resistance of the switches is taken from a probe of the extracted
 first sizing, not measured on this design. The path bench on the extracted
 mixer was run once, at tt on the hand-made design

@@ -461,7 +461,10 @@ BIAS_SUPPLY = "i(vbias)"
 # the replica of a TIA half on vbp, on a supply of its own
 BIAS_LOAD = "i(vtia)"
 BIAS_REFERENCE = "@m.xbias.xnreference.msky130_fd_pr__nfet_01v8_lvt[id]"
-BIAS_VECTORS = [BIAS_VBOOST, BIAS_VB, BIAS_VBP, BIAS_SUPPLY, BIAS_LOAD, BIAS_REFERENCE]
+# the pump phases' current into the bias cell, and the regulator's shunt from VBOOST into VDD
+BIAS_PUMPS = ("i(vpumpp)", "i(vpumpn)")
+BIAS_SHUNT = "@m.xbias.xshunt.msky130_fd_pr__pfet_01v8_lvt[id]"
+BIAS_VECTORS = [BIAS_VBOOST, BIAS_VB, BIAS_VBP, BIAS_SUPPLY, BIAS_LOAD, BIAS_REFERENCE, *BIAS_PUMPS, BIAS_SHUNT]
 
 
 def bias_timing():
@@ -546,6 +549,9 @@ def bias_figures(time, columns, vdd):
     unsettled = [name for name, at in settling.items() if at is None]
     if unsettled:
         raise DesignError(f"{', '.join(unsettled)} has not settled by the end of the run")
+    # The cell's supply is net of the shunt's return into VDD. The pump inverters draw from the LO's
+    # supply what they deliver into the flying capacitors, and nothing back.
+    pump = vdd * sum(mean(time[window], np.maximum(columns[name][window], 0.0)) for name in BIAS_PUMPS)
     name, last = latest(settling)
     if last > BIAS_SETTLING * period:
         raise DesignError(f"{name} settles {last * LO:.1f} LO periods after the start, "
@@ -559,7 +565,9 @@ def bias_figures(time, columns, vdd):
         "vboost_ripple_mv": (final.max() - final.min()) * 1e3,
         "vboost_settle_periods": settling["vboost"] * LO,
         "settle_periods": last * LO,
-        "power_uw": vdd * mean(time[window], -columns[BIAS_SUPPLY][window]) * 1e6,
+        "shunt_ua": mean(time[window], columns[BIAS_SHUNT][window]) * 1e6,
+        "pump_uw": pump * 1e6,
+        "power_uw": (vdd * mean(time[window], -columns[BIAS_SUPPLY][window]) + pump) * 1e6,
     }
 
 

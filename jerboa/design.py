@@ -92,9 +92,14 @@ BIAS_KEYS = {
     "flying_side": float,
     "charge_width": float,
     "output_width": float,
-    "clamp_width": float,
-    "clamp_length": float,
     "reservoir_side": float,
+    "sense_unit_length": float,
+    "sense_below": int,
+    "sense_above": int,
+    "pair_width": float,
+    "tail_width": float,
+    "mirror_width": float,
+    "shunt_fingers": int,
 }
 
 # switch gate levels in V over the baseband level, until the LO sizer owns them

@@ -466,10 +466,10 @@ def tia_half(tables, current, nfet, pfet, cp, rf, rb=math.inf, vdd=None):
     return half, {"vin": vout, "vbp": vdd - vsg, "current": current}
 
 
-def rising_root(function, target, low, high, what, steps=40):
+def rising_root(function, target, low, high, what, steps=40, unit="V"):
     """Bisection of a rising function for target between low and high."""
     if not function(low) < target < function(high):
-        raise DesignError(f"{what} for {target:.3g} lies outside {low:g} to {high:g} V")
+        raise DesignError(f"{what} for {target:.3g} lies outside {low:g} to {high:g} {unit}")
     for _ in range(steps):
         middle = (low + high) / 2
         if function(middle) < target:
@@ -477,6 +477,43 @@ def rising_root(function, target, low, high, what, steps=40):
         else:
             high = middle
     return (low + high) / 2
+
+
+# bias
+
+def gate_voltage(tables, length, width, current, vds=None, vsb=0.0):
+    """Vgs at which an lvt nfet of width um carries current; without vds the nfet is a diode."""
+    def carried(vgs):
+        return tables.lookup("nfet", "id", length, vgs, vgs if vds is None else vds, vsb) * width
+    return rising_root(carried, positive("current", current), 0.0, tables.vdd, "the nfet's gate voltage")
+
+
+def constant_gm_excess(tables, length, unit, ratio, current, drop, vds):
+    """The resistor's drop less the gate voltage difference of a beta multiplier's two nfets.
+
+    The unit nfet is a diode and the wide one, ratio times as wide, has its source on the
+    resistor, so its body effect is in its Vgs. The excess rises with the drop.
+    """
+    wide = gate_voltage(tables, length, unit * ratio, current, vds - drop, drop)
+    return drop - (gate_voltage(tables, length, unit, current) - wide)
+
+
+def constant_gm_resistance(tables, length, unit, ratio, current, vds):
+    """Source resistor in ohm that sets both branches of a beta multiplier at current."""
+    # half the diode's Vgs is far past any ratio's gate voltage difference
+    highest = gate_voltage(tables, length, unit, current) / 2
+    drop = rising_root(lambda value: constant_gm_excess(tables, length, unit, ratio, current, value, vds), 0.0,
+                       0.0, highest, "the constant-gm resistor's drop")
+    return drop / current
+
+
+def constant_gm_current(tables, length, unit, ratio, resistance, vds, low=0.05e-6, high=50e-6):
+    """Current in A of both branches of a beta multiplier with a source resistor of resistance."""
+    # a drop of 0.3 V is far past any ratio's gate voltage difference, and within the tables' vsb
+    high = min(high, 0.3 / positive("resistance", resistance))
+    return rising_root(lambda current: constant_gm_excess(tables, length, unit, ratio, current,
+                                                          current * resistance, vds), 0.0, low, high,
+                       "the constant-gm current", steps=60, unit="A")
 
 
 # LO chain

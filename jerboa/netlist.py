@@ -97,6 +97,7 @@ def tia(design, kit):
         source=Path(design["source"]).name,
         nfet=DEVICES["nfet_lvt"],
         pfet=DEVICES["pfet_lvt"],
+        pfet_standard=DEVICES["pfet"],
         mim=DEVICES["mim"],
         high=RESISTORS["high"],
         xhigh=RESISTORS["xhigh"],
@@ -213,6 +214,14 @@ def bias(design, kit):
     below, above = sizes["divider_below"], sizes["divider_above"]
     nodes = ["level", *(f"below{index}" for index in range(1, below)), "vb",
              *(f"above{index}" for index in range(1, above)), "vdd"]
+    sense_below, sense_above = sizes["sense_below"], sizes["sense_above"]
+    sense = ["vboost", *(f"sense_above{index}" for index in range(1, sense_above)), "sense",
+             *(f"sense_below{index}" for index in range(1, sense_below)), "vss"]
+    fet_size("regulator pair", "nfet", sizes["pair_width"], tia["nfet_length"], 1)
+    fet_size("regulator tail", "nfet", sizes["tail_width"], tia["nfet_length"], 1)
+    fet_size("regulator mirror", "pfet", sizes["mirror_width"], tia["pfet_length"], 1)
+    shunt_width = snap(sizes["mirror_width"] * sizes["shunt_fingers"])
+    fet_size("regulator shunt", "pfet", shunt_width, tia["pfet_length"], sizes["shunt_fingers"])
     return environment().get_template("jerboa_bias.spice").render(
         source=Path(design["source"]).name,
         nfet=DEVICES["nfet_lvt"],
@@ -228,10 +237,15 @@ def bias(design, kit):
                  "nfet_width": number(sizes["replica_nfet_width"])},
         divider=list(zip(nodes[:-1], nodes[1:])),
         above=above,
+        sense=list(zip(sense[:-1], sense[1:])),
+        sense_above=sense_above,
         narrowest=number(NARROWEST_RESISTOR),
         unit_length=number(sizes["divider_unit_length"]),
+        shunt_width=number(shunt_width),
+        shunt_fingers=sizes["shunt_fingers"],
         **{key: number(sizes[key]) for key in ("decoupling_side", "flying_side", "charge_width", "output_width",
-                                               "clamp_width", "clamp_length", "reservoir_side")},
+                                               "reservoir_side", "sense_unit_length", "pair_width", "tail_width",
+                                               "mirror_width")},
     )
 
 

@@ -17,6 +17,10 @@ ROOT = Path(__file__).resolve().parent.parent
 SPECIFICATION = ROOT / "specs" / "jerboa_rx.toml"
 DESIGN = ROOT / "build" / "design" / "jerboa_rx.json"
 
+# the bias sizes that the sizer solves rather than copies
+SIZED_BIAS = ("reference_length",)
+# resistor lengths round to this step in um
+RESISTOR_GRID = 0.01
 FIELDS = {
     "signal": {"lo_frequency": float, "band": list, "offset": float, "source": float, "lin_q": float,
                "dc_block": float},
@@ -32,7 +36,7 @@ FIELDS = {
             "shifter_pfet": list},
     "lo": {**{key: float for key in design.LO_KEYS if key not in ("cc", "rb_width", "rb_length", "vb")},
            "driver_stages": float, "wiring": float, "rb_settling": float, "delay_sigma": float},
-    "bias": {key: float for key in design.BIAS_KEYS},
+    "bias": {key: float for key in design.BIAS_KEYS if key not in SIZED_BIAS},
 }
 # the limits of the specification that the sizer closes
 ROWS = ("s11", "gain", "nf", "power")
@@ -74,7 +78,7 @@ def load_specification(path=SPECIFICATION, limits=devices.LIMITS):
     if unknown:
         raise DesignError(f"specification {path}: unknown table(s) {', '.join(unknown)}")
     for key, kind in design.BIAS_KEYS.items():
-        if kind is int and not spec["bias"][key].is_integer():
+        if key in spec["bias"] and kind is int and not spec["bias"][key].is_integer():
             raise DesignError(f"specification {path}: [bias] {key} must be a whole number, not {spec['bias'][key]}")
     for table, key in (("mixer", "switch_widths"), ("tia", "currents")):
         first, last, step = ranged(spec[table][key], f"[{table}] {key}")
@@ -710,15 +714,65 @@ def size(spec, corners):
     for corner in corners:
         figures = predicted[corner.name]
         figures["lo_power_uw"] = lo.power(sizes["lo"], corner)
-        # the LO's own estimate in place of its reserve; the sizer's closure still holds the reserve
+    sizes["bias"] = bias_sizes(spec, typical, sizes["tia"], chosen.levels[typical.name])
+    for corner in corners:
+        figures = predicted[corner.name]
+        figures["bias_power_uw"] = bias_power(sizer, corner, sizes["bias"], sizes["tia"], chosen.levels[corner.name],
+                                              sizes["lo"]["vb"])
+        # the LO's and the bias cell's own estimates in place of their reserves; the sizer's closure
+        # still holds the reserves
         figures["total_with_lo_uw"] = figures["power_uw"]["total"] - figures["power_uw"]["lo other"] \
-            - figures["power_uw"]["lo gates"] + sum(figures["lo_power_uw"].values())
-    # the bias cell's sizes stand as the specification gives them
-    sizes["bias"] = {key: kind(spec["bias"][key]) for key, kind in design.BIAS_KEYS.items()}
+            - figures["power_uw"]["lo gates"] - figures["power_uw"]["bias"] \
+            + sum(figures["lo_power_uw"].values()) + sum(figures["bias_power_uw"].values())
     predicted["tt"]["lo_iq_delay_sigma_ps"] = lo.iq_sigma * 1e12
     predicted["tt"]["lo_iq_sigma_deg"] = 360 * sizer.f0 * lo.iq_sigma
     predicted["tt"]["lo_timing_scale"] = lo.scale
     return rounded(sizes), rounded(predicted, 4)
+
+
+def bias_sizes(spec, typical, tia, level):
+    """The bias cell's sizes: the specification's, with the reference resistor solved at tt.
+
+    The core's wide nfet has its drain on vbp, which sits near the TIA's level at tt.
+    """
+    bias = {key: kind(spec["bias"][key]) for key, kind in design.BIAS_KEYS.items() if key in spec["bias"]}
+    unit = tia["nfet_width"] * bias["core_share"]
+    current = tia["current"] * 1e-6 * bias["core_share"]
+    resistance = model.constant_gm_resistance(typical.tables, tia["nfet_length"], unit, bias["core_ratio"],
+                                              current, level)
+    length = typical.passives.xhigh_po_length(bias["reference_width"], resistance)
+    bias["reference_length"] = round(length / RESISTOR_GRID) * RESISTOR_GRID
+    return bias
+
+
+def bias_power(sizer, corner, bias, tia, level, vb):
+    """The bias cell's power in uW at a corner, by branch.
+
+    Every branch follows the TIA half's current under the sizer's constant-gm projection. The
+    pump's drive charges each flying capacitor's plates through VDD once a period, with its top
+    plate moving from VDD to VBOOST; the charge it passes to VBOOST comes back to VDD through the
+    shunt, less what the sense divider takes, so the estimate counts it once.
+    """
+    vdd = corner.tables.vdd
+    half = sizer.projected(corner, tia["current"] * 1e-6, (tia["nfet_width"], tia["nfet_fingers"]))
+    share = bias["core_share"]
+    reference = half * share
+    unit = tia["nfet_width"] * share
+    divider = (bias["divider_below"] + bias["divider_above"]) * corner.passives.xhigh_po(
+        pdk.NARROWEST_RESISTOR, bias["divider_unit_length"])
+    sense = (bias["sense_below"] + bias["sense_above"]) * corner.passives.xhigh_po(
+        pdk.NARROWEST_RESISTOR, bias["sense_unit_length"])
+    # VBOOST where the sense tap meets vb
+    vboost = vb * (bias["sense_below"] + bias["sense_above"]) / bias["sense_below"]
+    flying = corner.passives.mim(bias["flying_side"], bias["flying_side"])
+    rows = {
+        "core": 2 * reference * vdd,
+        "replica": half * bias["replica_pfet_width"] / tia["pfet_width"] * vdd,
+        "divider": (vdd - level) / divider * vdd,
+        "regulator": reference * bias["tail_width"] / unit * vdd + vboost / sense * vdd,
+        "pump": 2 * sizer.f0 * flying * (2 * vdd - vboost) * vdd,
+    }
+    return {name: value * 1e6 for name, value in rows.items()}
 
 
 def feedback_resistance(sizer, corner, tia, unit, level, code):
@@ -819,7 +873,11 @@ def report(predicted):
     if all("lo_power_uw" in predicted[name] for name in names):
         rows.append(["LO estimate, all stages (uW)",
                      *(f"{sum(predicted[name]['lo_power_uw'].values()):.1f}" for name in names)])
-        rows.append(["total with the LO estimate (uW)",
+    if all("bias_power_uw" in predicted[name] for name in names):
+        rows.append(["bias estimate, all branches (uW)",
+                     *(f"{sum(predicted[name]['bias_power_uw'].values()):.1f}" for name in names)])
+    if all("total_with_lo_uw" in predicted[name] for name in names):
+        rows.append(["total with the LO and bias estimates (uW)",
                      *(f"{predicted[name]['total_with_lo_uw']:.1f}" for name in names)])
     return devices.rst_table(["figure", *names], rows)
 

@@ -15,6 +15,9 @@ REFERENCE = 5e-6
 VB = 0.86
 # the synthetic levels settle by this many LO periods unless a case says otherwise
 SETTLES = 300
+# peak of each pump phase's sine current, and the shunt's current
+PUMP_PEAK = 2e-6
+SHUNT = 1.5e-6
 
 
 def record_time():
@@ -36,6 +39,9 @@ def write_record(folder, vboost=None, vb=None, reference=None, drop=None, time=N
         benches.BIAS_SUPPLY: -approach(time, 20e-6, SETTLES),
         benches.BIAS_LOAD: -approach(time, 17e-6, SETTLES),
         benches.BIAS_REFERENCE: approach(time, REFERENCE, SETTLES) if reference is None else reference,
+        benches.BIAS_PUMPS[0]: PUMP_PEAK * np.sin(2 * np.pi * benches.LO * time),
+        benches.BIAS_PUMPS[1]: -PUMP_PEAK * np.sin(2 * np.pi * benches.LO * time),
+        benches.BIAS_SHUNT: np.full(time.size, SHUNT),
     }
     # a ripple of 10 mV at the LO on VBOOST
     columns[benches.BIAS_VBOOST] = columns[benches.BIAS_VBOOST] + 5e-3 * np.sin(2 * np.pi * benches.LO * time)
@@ -61,7 +67,12 @@ def test_settled_levels(tmp_path, capsys):
     assert found["iref_ua"] == pytest.approx(REFERENCE * 1e6, rel=1e-3)
     assert found["tia_ua"] == pytest.approx(17.0, rel=1e-3)
     assert found["vb_v"] == pytest.approx(VB, abs=1e-4)
-    assert found["power_uw"] == pytest.approx(20.0, rel=1e-3)
+    # Each phase delivers the positive half of its sine, a mean of peak / pi, and takes nothing back.
+    # At 16 samples a period the trapezoids fall short of that by about 1.3%.
+    pump = VDD * 2 * PUMP_PEAK / np.pi * 1e6
+    assert found["pump_uw"] == pytest.approx(pump, rel=0.02)
+    assert found["power_uw"] == pytest.approx(20.0 + pump, rel=2e-3)
+    assert found["shunt_ua"] == pytest.approx(SHUNT * 1e6, rel=1e-3)
     # VBOOST enters the window at 1.4 V, 1.4 / 1.55 of the way up its ramp
     assert found["vboost_settle_periods"] == pytest.approx(SETTLES * (1.4 + 5e-3) / SETTLED_VBOOST, abs=2)
     # Vb comes within 5 mV of its level last, after VBOOST and the reference's 2% at 98% of its ramp

@@ -4,11 +4,11 @@ from pathlib import Path
 
 import pytest
 
-from jerboa import DesignError, design, devices, pdk, spice
+from jerboa import DesignError, design, devices, model, pdk, spice
 from jerboa.netlist import WRITERS
 
 from test_lo_netlist import by_name
-from test_tia_netlist import corner_files, instances, kit_subcircuits
+from test_tia_netlist import GMIN_STEPPING, corner_files, instances, kit_subcircuits
 
 CASES = Path(__file__).parent / "cases"
 DESIGN = CASES / "design_bias.json"
@@ -17,8 +17,6 @@ PORTS = ["pump_p", "pump_n", "vbp", "vb", "vboost", "vdd", "vss"]
 RX_PORTS = ["rf", "clk_p", "clk_n", "out_ip", "out_in", "out_qp", "out_qn", "code0", "code1", "code2", "vdd", "vss"]
 # the reference is running once it carries this much
 STARTED = 1e-6
-# At the cold corners the operating point needs gmin stepping, which ngspice notes on its error stream.
-GMIN_STEPPING = [r"^Note: Starting dynamic gmin stepping$", r"^Note: Dynamic gmin stepping completed$"]
 
 
 @pytest.fixture(scope="module")
@@ -85,7 +83,26 @@ def test_pump_switch_wells(netlist):
         # output pfets with their n-well on vboost, charge nfets in a p-well on vdd
         assert found[f"xout_{side}"][0][2:] == ["vboost", "vboost"]
         assert found[f"xcharge_{side}"][0][3] == "vdd"
-    assert found["xclamp"][0] == ["vboost", "vdd", "vdd", "vboost"]
+
+
+def test_vboost_regulator(netlist, sized):
+    found = instances(netlist)
+    named = by_name(found)
+    bias = sized["bias"]
+    units = [nodes for name, nodes, _, _ in found if name.startswith("xsense")]
+    assert len(units) == bias["sense_below"] + bias["sense_above"]
+    chain = [units[0][0]] + [nodes[1] for nodes in units]
+    assert chain[0] == "vboost" and chain[-1] == "vss" and chain[bias["sense_above"]] == "sense"
+    # the sense side's current flows from the diode on vboost, which the shunt mirrors into vdd
+    assert named["xpair_sense"][0][:3] == ["mirror", "sense", "tail"]
+    assert named["xpair_reference"][0][:3] == ["vdd", "vb", "tail"]
+    assert named["xtail"][0][:3] == ["tail", "core", "vss"]
+    assert named["xmirror"][0] == ["mirror", "mirror", "vboost", "vboost"]
+    assert named["xshunt"][0] == ["vdd", "mirror", "vboost", "vboost"]
+    shunt, diode = named["xshunt"][2], named["xmirror"][2]
+    assert int(shunt["nf"]) == bias["shunt_fingers"]
+    assert float(shunt["w"]) == pytest.approx(float(diode["w"]) * bias["shunt_fingers"])
+    assert shunt["l"] == diode["l"]
 
 
 def test_writer_needs_the_bias_table(sized, kit):
@@ -170,44 +187,12 @@ def test_typical_levels_against_the_sizer(sized, kit, tmp_path):
 
 # the reference current against the constant-gm condition from the device tables
 
-def gate_voltage(tables, length, width, current, vds, vsb):
-    """Vgs at which an lvt nfet of width um carries current, from the tables, by bisection."""
-    low, high = 0.0, 1.0
-    for _ in range(60):
-        middle = (low + high) / 2
-        if tables.lookup("nfet", "id", length, middle, vds, vsb) * width < current:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
-
-
-def constant_gm_current(tables, length, unit, ratio, resistance, vds):
-    """The current at which the unit nfet's Vgs exceeds the wide nfet's by the resistor's drop.
-
-    Both branches carry the same current through the 1:1 pfet mirror; the wide nfet's source sits
-    on the resistor, so its body effect is in its Vgs.
-    """
-    low, high = 0.05e-6, 50e-6
-    for _ in range(60):
-        current = (low + high) / 2
-        drop = current * resistance
-        excess = gate_voltage(tables, length, unit, current, vds, 0.0) \
-            - gate_voltage(tables, length, unit * ratio, current, vds - drop, drop) - drop
-        # above the solution the resistor's drop outgrows the gate voltage difference
-        if excess > 0:
-            low = current
-        else:
-            high = current
-    return (low + high) / 2
-
-
 def test_reference_against_the_constant_gm_condition(sized, kit, tmp_path):
     tt = next(item for item in devices.corners() if item.name == "tt")
     bias, tia = sized["bias"], sized["tia"]
     resistance = pdk.Passives(kit, "tt", tt.temp).xhigh_po(bias["reference_width"], bias["reference_length"])
     found = operating_point(kit, tt, tmp_path, sized, corner_files(kit)["tt"])
     # the unit nfet is a diode near 0.45 V; the wide one's drain sits on vbp, near 0.57 V
-    predicted = constant_gm_current(devices.load("tt"), tia["nfet_length"], tia["nfet_width"] * bias["core_share"],
-                                    bias["core_ratio"], resistance, 0.5)
+    predicted = model.constant_gm_current(devices.load("tt"), tia["nfet_length"],
+                                          tia["nfet_width"] * bias["core_share"], bias["core_ratio"], resistance, 0.5)
     assert found["reference"] == pytest.approx(predicted, rel=0.2)

@@ -268,6 +268,30 @@ def test_tia_half_needs_a_table_length():
         model.tia_half(devices.load("tt"), 22e-6, (20, 0.4), (20, 0.5), cp=2e-12, rf=10e3)
 
 
+
+# constant-gm reference
+
+def test_constant_gm_resistance_and_current_agree():
+    tables = devices.load("tt")
+    resistance = model.constant_gm_resistance(tables, 0.5, 3.0, 4, 3.4e-6, 0.55)
+    assert model.constant_gm_current(tables, 0.5, 3.0, 4, resistance, 0.55) == pytest.approx(3.4e-6, rel=1e-6)
+    # the drop is the two nfets' gate voltage difference, with the wide one's body on the drop
+    drop = 3.4e-6 * resistance
+    wide = model.gate_voltage(tables, 0.5, 12.0, 3.4e-6, 0.55 - drop, drop)
+    assert drop == pytest.approx(model.gate_voltage(tables, 0.5, 3.0, 3.4e-6) - wide, abs=1e-6)
+
+
+def test_constant_gm_current_falls_as_the_resistor_grows():
+    # in weak inversion gm = I / (n Vt) and gm R is fixed, so I goes nearly as 1 / R
+    tables = devices.load("tt")
+    low, high = (model.constant_gm_current(tables, 0.5, 3.0, 4, resistance, 0.55) for resistance in (15e3, 30e3))
+    assert 1.6 < low / high < 2.4
+
+
+def test_constant_gm_needs_a_positive_resistor():
+    with pytest.raises(DesignError, match="resistance"):
+        model.constant_gm_current(devices.load("tt"), 0.5, 3.0, 4, -1e3, 0.55)
+
 # LO power
 
 def test_series_and_switching_power():

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from jerboa import DesignError, design, devices, model, sizer
+from jerboa import DesignError, design, devices, model, pdk, sizer
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -316,3 +316,45 @@ def test_turn_on_level_against_the_switch_table(sized):
         assert tables.switch_resistance(turn_on - 0.1, level, length) / at_turn_on > 4, name
     assert levels["ss_cold"] > levels["tt"] > levels["ff_hot"]
     assert 0.55 < levels["tt"] < 0.8
+
+
+# the bias cell
+
+def test_reference_resistor_solved_at_tt(sized):
+    record, _ = sized
+    bias, tia = record["bias"], record["tia"]
+    tt = next(corner for corner in sizer.load_corners(pdk.Kit()) if corner.name == "tt")
+    resistance = tt.passives.xhigh_po(bias["reference_width"], bias["reference_length"])
+    found = model.constant_gm_current(tt.tables, tia["nfet_length"], tia["nfet_width"] * bias["core_share"],
+                                      bias["core_ratio"], resistance, record["predicted"]["tt"]["level_v"])
+    # within the rounding of the length to 10 nm
+    assert found == pytest.approx(tia["current"] * 1e-6 * bias["core_share"], rel=2e-3)
+
+
+class Projection:
+    """A sizer with a fixed TIA current at every corner, for the bias estimate."""
+
+    def __init__(self, half):
+        self.half = half
+        self.f0 = 433e6
+        self.spec = {}
+
+    def projected(self, corner, current, nfet):
+        return self.half
+
+
+def test_bias_power_by_hand():
+    tt = next(corner for corner in sizer.load_corners(pdk.Kit()) if corner.name == "tt")
+    bias = {"core_share": 0.2, "divider_below": 20, "divider_above": 9, "divider_unit_length": 9.3,
+            "sense_below": 9, "sense_above": 8, "sense_unit_length": 60.0, "flying_side": 2.5,
+            "replica_pfet_width": 14.1, "tail_width": 1.5}
+    tia = {"current": 17.0, "nfet_width": 15.0, "nfet_fingers": 3, "pfet_width": 50.0}
+    rows = sizer.bias_power(Projection(17e-6), tt, bias, tia, 0.55, 0.855)
+    unit = tt.passives.xhigh_po(0.35, 9.3)
+    sense = tt.passives.xhigh_po(0.35, 60.0)
+    assert rows["core"] == pytest.approx(2 * 3.4, rel=1e-9)
+    assert rows["replica"] == pytest.approx(17 * 14.1 / 50, rel=1e-9)
+    assert rows["divider"] == pytest.approx(0.45 / (29 * unit) * 1e6, rel=1e-9)
+    # the tail is half the reference, and VBOOST sits at 0.855 * 17 / 9 = 1.615 V
+    assert rows["regulator"] == pytest.approx(1.7 + 1.615 / (17 * sense) * 1e6, rel=1e-9)
+    assert rows["pump"] == pytest.approx(2 * 433e6 * tt.passives.mim(2.5, 2.5) * (2 - 1.615) * 1e6, rel=1e-9)

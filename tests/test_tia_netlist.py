@@ -54,6 +54,9 @@ XHIGH_SHORTENING = 0.0592
 XHIGH_NARROWING = 0.056
 XHIGH_HEAD_TC = (-4.3e-4, -1.3e-5)
 XHIGH_TNOM = 25.0
+# Some operating points need gmin stepping, which ngspice notes on its error stream. Since the
+# shifters' cross-coupled pfets have the standard threshold, the TIA bench at tt is one of them.
+GMIN_STEPPING = [r"^Note: Starting dynamic gmin stepping$", r"^Note: Dynamic gmin stepping completed$"]
 
 
 @pytest.fixture(scope="module")
@@ -138,7 +141,8 @@ def shifters(found):
         keep = [item[1][0] for item in nfets if item[1][1:] == [complement, "vss", "vss"]]
         assert len(keep) == 1, code
         keep = keep[0]
-        holds = [item for item in pfets if item[1][2:] == ["vboost", "vboost"]
+        # the cross-coupled pfets are standard-threshold devices, which leak little with VBOOST across them
+        holds = [item for item in of_model(found, pdk.DEVICES["pfet"]) if item[1][2:] == ["vboost", "vboost"]
                  and {item[1][0], item[1][1]} == {bypass, keep}]
         assert sorted(item[1][0] for item in holds) == sorted([bypass, keep]), code
         found_shifters[bit] = {"bypass": bypass, "keep": keep, "complement": complement}
@@ -185,8 +189,9 @@ def test_device_counts(netlist, sized):
     assert shifter_count == 3
     # 2 input devices, 6 bypass switches, and an inverter nfet and two pull-downs per shifter
     assert len(of_model(found, pdk.DEVICES["nfet_lvt"])) == 2 + 6 + 3 * shifter_count
-    # 2 load devices, and an inverter pfet and two cross-coupled pfets per shifter
-    assert len(of_model(found, pdk.DEVICES["pfet_lvt"])) == 2 + 3 * shifter_count
+    # 2 load devices and an inverter pfet per shifter, and two cross-coupled pfets per shifter
+    assert len(of_model(found, pdk.DEVICES["pfet_lvt"])) == 2 + shifter_count
+    assert len(of_model(found, pdk.DEVICES["pfet"])) == 2 * shifter_count
 
 
 def test_halves(netlist, sized, kit):
@@ -471,7 +476,8 @@ def simulate(kit, corner, folder, netlist, sizes, extra):
     cell_path = folder / f"{CELL}.spice"
     cell_path.write_text(netlist)
     where = f"the {CELL} bench at {corner.name}"
-    spice.run(deck(kit, corner, cell_path, extra, sizes, figures["point"]["vbp"], found, probes), folder, where)
+    spice.run(deck(kit, corner, cell_path, extra, sizes, figures["point"]["vbp"], found, probes), folder, where,
+              allowed=GMIN_STEPPING)
     printed = devices.read_printed(folder / "op.txt", where)
     boosts = BOOSTS.get(corner.name, (LOWEST_BOOST,))
     placed = []
@@ -697,3 +703,33 @@ def test_bypass_switches_of_the_sized_design_at_ss_cold(sized_design, kit, tmp_p
     assert max(shares.values()) <= SWITCH_SHARE, shares
 
 
+
+
+# the load on VBOOST
+
+# the shifters' off pfets hold VBOOST across them; as lvt devices two TIAs drew about 4 uA at fs_hot
+VBOOST_LOAD = 100e-9
+
+
+def vboost_load(kit, corner, folder, netlist, extra, code):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{CELL}.spice").write_text(netlist)
+    lines = [f"* {CELL} load on vboost at {corner.name}", kit.corner_library(corner.process)]
+    lines += [f".include {path}" for path in extra]
+    lines += [f".temp {corner.temp:g}", f".include {CELL}.spice", f"vdd vdd 0 dc {corner.vdd:g}",
+              "vboost vboost 0 dc 1.7", "vbp vbp 0 dc 0.6",
+              *(f"vcode{bit} code{bit} 0 dc {corner.vdd * inside:g}" for bit, inside in enumerate(bits(code))),
+              f"x0 inp inn outp outn vbp vboost code0 code1 code2 vdd 0 {CELL}",
+              ".control", "op", "print i(vboost)", ".endc", ".end"]
+    printed = spice.run("\n".join(lines) + "\n", folder, f"the {CELL} load on vboost at {corner.name}")
+    found = re.search(r"(?m)^i\(vboost\)\s*=\s*(\S+)$", printed)
+    if not found:
+        raise DesignError(f"the {CELL} load on vboost at {corner.name} printed no i(vboost)")
+    return -float(found.group(1))
+
+
+@pytest.mark.parametrize("corner", [corner.name for corner in devices.corners()])
+def test_vboost_load_at_the_window_top(netlist, sized, kit, tmp_path, corner):
+    found = vboost_load(kit, next(item for item in devices.corners() if item.name == corner), tmp_path, netlist,
+                        corner_files(kit)[corner], sized["tia"]["default_code"])
+    assert abs(found) < VBOOST_LOAD

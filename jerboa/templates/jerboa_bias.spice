@@ -1,4 +1,4 @@
-* jerboa_bias: constant-gm reference with start-up, pfet bias of the TIA halves, replica and Vb, and the VBOOST doubler with its clamp, written by jerboa.netlist from {{ source }}
+* jerboa_bias: constant-gm reference with start-up, pfet bias of the TIA halves, replica and Vb, and the VBOOST doubler with its regulated clamp, written by jerboa.netlist from {{ source }}
 .subckt jerboa_bias pump_p pump_n vbp vb vboost vdd vss
 * constant-gm core, a copy of a TIA half at {{ share }} of its widths, with XWIDE {{ ratio }} times XNREFERENCE
 XMIRROR_DIODE vbp vbp vdd vdd {{ pfet }} L={{ core.pfet.length }} W={{ core.pfet.width }} nf={{ core.pfet.fingers }}
@@ -35,7 +35,16 @@ XCHARGE_N top_n top_p vdd vdd {{ nfet }} L=0.15 W={{ charge_width }} nf=1
 * output switches with their n-well on vboost
 XOUT_P top_p top_n vboost vboost {{ pfet }} L=0.35 W={{ output_width }} nf=1
 XOUT_N top_n top_p vboost vboost {{ pfet }} L=0.35 W={{ output_width }} nf=1
-* clamp to vdd, conducting once vboost lies a pfet threshold above it
-XCLAMP vboost vdd vdd vboost {{ pfet }} L={{ clamp_length }} W={{ clamp_width }} nf=1
 XRESERVOIR vboost vss {{ mim }} W={{ reservoir_side }} L={{ reservoir_side }}
+* VBOOST regulation: a tap of {{ sense | length - sense_above }} in {{ sense | length }} units of VBOOST against vb
+{% for left, right in sense %}
+XSENSE{{ loop.index0 }} {{ left }} {{ right }} vss {{ xhigh }} w={{ narrowest }} l={{ sense_unit_length }}
+{% endfor %}
+* The pair steers a copy of the reference current between vdd and a pfet diode on vboost, which the
+* shunt mirrors {{ shunt_fingers }} times from vboost into vdd. Its only slow node is vboost itself.
+XPAIR_SENSE mirror sense tail vss {{ nfet }} L={{ core.nfet.length }} W={{ pair_width }} nf=1
+XPAIR_REFERENCE vdd vb tail vss {{ nfet }} L={{ core.nfet.length }} W={{ pair_width }} nf=1
+XTAIL tail core vss vss {{ nfet }} L={{ core.nfet.length }} W={{ tail_width }} nf=1
+XMIRROR mirror mirror vboost vboost {{ pfet }} L={{ core.pfet.length }} W={{ mirror_width }} nf=1
+XSHUNT vdd mirror vboost vboost {{ pfet }} L={{ core.pfet.length }} W={{ shunt_width }} nf={{ shunt_fingers }}
 .ends jerboa_bias

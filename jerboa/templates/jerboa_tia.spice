@@ -16,11 +16,13 @@ XBYPASS_{{ half.name | upper }}{{ switch[2] }} {{ switch[0] }} bypass{{ switch[2
 {% endfor %}
 {% for bit in bits %}
 * level shifter of code{{ bit }}, whose bypass{{ bit }} sits at vboost while the bit is 0
+* The cross-coupled pfets have the standard threshold. The off one holds VBOOST across it, and as lvt
+* devices the six of two TIAs leaked about 4 uA from VBOOST at fs_hot, more than the doubler gives.
 XINVN{{ bit }} code{{ bit }}_bar code{{ bit }} vss vss {{ nfet }} L={{ fet.shifter_nfet.length }} W={{ fet.shifter_nfet.width }} nf=1
 XINVP{{ bit }} code{{ bit }}_bar code{{ bit }} vdd vdd {{ pfet }} L={{ fet.shifter_pfet.length }} W={{ fet.shifter_pfet.width }} nf=1
 XPULLBYPASS{{ bit }} bypass{{ bit }} code{{ bit }} vss vss {{ nfet }} L={{ fet.shifter_nfet.length }} W={{ fet.shifter_nfet.width }} nf=1
 XPULLKEEP{{ bit }} keep{{ bit }} code{{ bit }}_bar vss vss {{ nfet }} L={{ fet.shifter_nfet.length }} W={{ fet.shifter_nfet.width }} nf=1
-XHOLDBYPASS{{ bit }} bypass{{ bit }} keep{{ bit }} vboost vboost {{ pfet }} L={{ fet.shifter_pfet.length }} W={{ fet.shifter_pfet.width }} nf=1
-XHOLDKEEP{{ bit }} keep{{ bit }} bypass{{ bit }} vboost vboost {{ pfet }} L={{ fet.shifter_pfet.length }} W={{ fet.shifter_pfet.width }} nf=1
+XHOLDBYPASS{{ bit }} bypass{{ bit }} keep{{ bit }} vboost vboost {{ pfet_standard }} L={{ fet.shifter_pfet.length }} W={{ fet.shifter_pfet.width }} nf=1
+XHOLDKEEP{{ bit }} keep{{ bit }} bypass{{ bit }} vboost vboost {{ pfet_standard }} L={{ fet.shifter_pfet.length }} W={{ fet.shifter_pfet.width }} nf=1
 {% endfor %}
 .ends jerboa_tia

@@ -11,7 +11,7 @@ The package `jerboa` reads a design file, writes SPICE netlists from jinja2 temp
 | `jerboa_mixer` | four nfet_01v8_lvt switches on one rf node, a MIM capacitor on each baseband node, the rf MIM units and a substrate guard ring | clean in DRC and LVS, extracted with RC |
 | `jerboa_lo` | clock inputs, a C2MOS divide-by-two, data inverters, NOR gating retimed by the 2xLO clock, drivers, Cc and Rb to the switch gates, and the pump phases | schematic netlist; no layout yet |
 | `jerboa_tia` | two complementary inverter halves with Cp, the pfet bias resistors, the 3-bit feedback arrays with their bypass switches and three level shifters to VBOOST | schematic netlist; no layout yet |
-| `jerboa_bias` | a constant-gm reference with start-up that biases the TIA pfets, a replica of the TIA input with the Vb divider, and the VBOOST doubler with its clamp | schematic netlist; no layout yet |
+| `jerboa_bias` | a constant-gm reference with start-up that biases the TIA pfets, a replica of the TIA input with the Vb divider, and the VBOOST doubler with a regulated shunt clamp | schematic netlist; no layout yet |
 | `jerboa_rx` | the front end composed from the four cells above and the mixer | schematic netlist |
 
 The device tables of `nfet_01v8_lvt` and `pfet_01v8_lvt` at the five corners of the specification, with their mismatch, are built by `make tables` from the kit's models (doc/devices.rst). The equation model `jerboa.model` predicts input impedance, gain, noise figure and LO power from them, and each of its formulas is checked against a second computation or an ngspice run (doc/model.rst). The sizer `jerboa.sizer` (`make size`) picks the signal path's sizes from `specs/jerboa_rx.toml`, the specification's limits, the tables and the model, and writes `build/design/jerboa_rx.json`, from which the mixer and the TIA netlist are drawn (doc/sizer.rst). Every row of the specification and every cell still to be built is listed in `signoff/pending`, and `doc/` holds the design notes.
@@ -36,6 +36,7 @@ make check    # installs, runs the tests, builds from source, runs signoff
 | `make lo-corners` | the schematic lo bench at the five corners through `signoff sim`, figures in build/lo/ |
 | `make bias-corners` | the schematic bias bench at the five corners from a supply ramp and from the all-off state, figures in build/bias/ and build/bias_off/ |
 | `make bias-crossing` | the bias bench from a supply ramp at ss, -40 C and 0.95 V, after `make bias-corners` |
+| `make lo-crossing` | the lo bench at ss, -40 C and 0.95 V, after `make lo-corners` |
 | `make sizer-report` | the tables of doc/sizer.rst, from the design file and the path runs |
 | `make tables` | the device tables in build/tables/, rebuilt when their generator or the corners change |
 | `make plots` | the figures of doc/devices.rst, from the tables |
