@@ -148,6 +148,9 @@ Whole runs
    * - ``.ci/run``, 8 cores, clean clone of cb638a9
      - 8 min 2 s
      - 25 min
+   * - ``.ci/run``, 8 cores, clean clone of 0c4e4b1
+     - 18 min 20 s
+     - 25 min
 
 At e538b4f the pytest suite took 69 s on 8 cores and 80 s on two. At 36e7948,
 with the equation model's tests and their ngspice benches, it took 86 s on 8
@@ -157,7 +160,13 @@ cores, and 103 s at 48c8378 while ``make study-mixer-sweep`` ran beside it. At
 with the LO netlist's corner runs and the fault's own check, it took 282 s in
 CI. At b3e8e07 on two cores it took 350 s, after 84 s for the device tables,
 and the one signoff run took 84 s of wall time. At cb638a9, with the bias
-cell's operating points, it took 363 s on 8 cores.
+cell's operating points, it took 363 s on 8 cores. At 0c4e4b1 it took 875 s in
+CI and 776 s alone, and the one signoff run took 80 s of wall time. On the same
+day the unchanged lo bench at ss_cold took 24.6 s and the path bench 151 to 168
+s a corner, against 17.1 to 20.9 s and 68 to 79 s in the runs above, so the
+machine ran slower that day. The standard-threshold pfets of the TIA's level
+shifters cost 9% of the path bench's time at tt: 132.5 s against 121.5 s with
+lvt pfets, side by side.
 tests/test_devices.py alone took 24 s on 8 cores in the working tree of that
 commit, most of it in its second simulations and the repeated mismatch run.
 
