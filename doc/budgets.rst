@@ -104,7 +104,8 @@ run took 962 to 1217 s, with ten runs side by side on eight cores. The preview
 of ``jerboa_rx`` at tt took 498 s of analysis time for 1433 LO periods on the
 first commit and 965 s on the second, against the plan's 3 CPU minutes for one
 corner of the rx bench, so the rx bench will need a shorter settling or a short
-form. We have not yet found which node of the clamp holds the time step down.
+form. Part of that rise is the machine, which ran the unchanged path bench 1.6
+to 1.8 times slower that day (below); we have not traced the rest.
 
 Whole runs
 ----------
