@@ -116,9 +116,9 @@ The sizer also estimates the cell's power at each corner, branch by branch,
 with the TIA current of its constant-gm projection. The core carries twice
 the reference, the replica the TIA half's current scaled by its pfet's width,
 the divider (VDD - level) over its resistance, and the regulator its tail and
-the sense divider's current. The pump's drive is taken as each flying
-capacitor charged from VDD to 2 VDD - VBOOST twice a period, with VBOOST at
-the clamp's balance point. Its power closure still holds the plan's bias
+the sense divider's current. For the pump's drive, each of the two flying
+capacitors takes C (2 VDD - VBOOST) of charge from VDD once a period, with
+VBOOST at the clamp's balance point. Its power closure still holds the plan's bias
 reserve, as it holds the LO's, so the estimate is reported beside it and not
 yet closed on (pending list, unbuilt:tool:sizer_bias).
 
@@ -128,8 +128,9 @@ at every corner, the half carries 1 / core_share times the reference within
 30%, and Vb lies where the divider puts it within 2 mV. At tt the half's
 current is within 5% of the design current, and the replica level and Vb are
 within 10 mV of the sizer's. Once, the reference current is compared with the
-constant-gm condition solved from the device tables: the tables give 3.29 uA
-at tt and the operating point about 3.40 uA, within the test's 20%.
+constant-gm condition solved from the device tables, with the wide nfet's drain
+at 0.5 V. The tables give 3.36 uA at tt, and the test holds the operating
+point within 20% of that; the bias bench gives 3.49 uA.
 
 The bias bench
 --------------
