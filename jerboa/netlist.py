@@ -189,6 +189,13 @@ def lo(design, kit):
     )
 
 
+def chain(start, first, first_units, tap, second, second_units, end):
+    """The (left, right) nodes of each unit of a resistor string from start through tap to end."""
+    nodes = [start, *(f"{first}{index}" for index in range(1, first_units)), tap,
+             *(f"{second}{index}" for index in range(1, second_units)), end]
+    return list(zip(nodes[:-1], nodes[1:]))
+
+
 def bias(design, kit):
     for table in ("bias", "tia"):
         if table not in design:
@@ -211,12 +218,10 @@ def bias(design, kit):
     if sizes["reference_width"] < NARROWEST_RESISTOR - 1e-9:
         raise DesignError(f"[bias] reference_width of {sizes['reference_width']} um is under the kit's "
                           f"{NARROWEST_RESISTOR} um")
-    below, above = sizes["divider_below"], sizes["divider_above"]
-    nodes = ["level", *(f"below{index}" for index in range(1, below)), "vb",
-             *(f"above{index}" for index in range(1, above)), "vdd"]
-    sense_below, sense_above = sizes["sense_below"], sizes["sense_above"]
-    sense = ["vboost", *(f"sense_above{index}" for index in range(1, sense_above)), "sense",
-             *(f"sense_below{index}" for index in range(1, sense_below)), "vss"]
+    above = sizes["divider_above"]
+    divider = chain("level", "below", sizes["divider_below"], "vb", "above", above, "vdd")
+    sense_above = sizes["sense_above"]
+    sense = chain("vboost", "sense_above", sense_above, "sense", "sense_below", sizes["sense_below"], "vss")
     fet_size("regulator pair", "nfet", sizes["pair_width"], tia["nfet_length"], 1)
     fet_size("regulator tail", "nfet", sizes["tail_width"], tia["nfet_length"], 1)
     fet_size("regulator mirror", "pfet", sizes["mirror_width"], tia["pfet_length"], 1)
@@ -235,9 +240,9 @@ def bias(design, kit):
         reference={"width": number(sizes["reference_width"]), "length": number(sizes["reference_length"])},
         replica={"pfet_width": number(sizes["replica_pfet_width"]), "pfet_fingers": sizes["replica_pfet_fingers"],
                  "nfet_width": number(sizes["replica_nfet_width"])},
-        divider=list(zip(nodes[:-1], nodes[1:])),
+        divider=divider,
         above=above,
-        sense=list(zip(sense[:-1], sense[1:])),
+        sense=sense,
         sense_above=sense_above,
         narrowest=number(NARROWEST_RESISTOR),
         unit_length=number(sizes["divider_unit_length"]),

@@ -711,12 +711,10 @@ def size(spec, corners):
     check(spec, predicted)
     lo = LoSizer(spec, sizer, chosen)
     sizes["lo"] = lo.size()
-    for corner in corners:
-        figures = predicted[corner.name]
-        figures["lo_power_uw"] = lo.power(sizes["lo"], corner)
     sizes["bias"] = bias_sizes(spec, typical, sizes["tia"], chosen.levels[typical.name])
     for corner in corners:
         figures = predicted[corner.name]
+        figures["lo_power_uw"] = lo.power(sizes["lo"], corner)
         figures["bias_power_uw"] = bias_power(sizer, corner, sizes["bias"], sizes["tia"], chosen.levels[corner.name],
                                               sizes["lo"]["vb"])
         # the LO's and the bias cell's own estimates in place of their reserves; the sizer's closure

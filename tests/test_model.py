@@ -268,7 +268,6 @@ def test_tia_half_needs_a_table_length():
         model.tia_half(devices.load("tt"), 22e-6, (20, 0.4), (20, 0.5), cp=2e-12, rf=10e3)
 
 
-
 # constant-gm reference
 
 def test_constant_gm_resistance_and_current_agree():
@@ -291,6 +290,7 @@ def test_constant_gm_current_falls_as_the_resistor_grows():
 def test_constant_gm_needs_a_positive_resistor():
     with pytest.raises(DesignError, match="resistance"):
         model.constant_gm_current(devices.load("tt"), 0.5, 3.0, 4, -1e3, 0.55)
+
 
 # LO power
 

@@ -703,8 +703,6 @@ def test_bypass_switches_of_the_sized_design_at_ss_cold(sized_design, kit, tmp_p
     assert max(shares.values()) <= SWITCH_SHARE, shares
 
 
-
-
 # the load on VBOOST
 
 # the shifters' off pfets hold VBOOST across them; as lvt devices two TIAs drew about 4 uA at fs_hot
