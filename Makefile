@@ -13,7 +13,7 @@ SHELL := bash
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all install size sizer-report views bench-parameters tables plots model-example test check check-guard budgets study-clock-power study-mixer-sweep study-table-accuracy study-lo-sizes clean
+.PHONY: all install size sizer-report views bench-parameters tables plots model-example test check check-guard budgets study-clock-power study-mixer-sweep study-table-accuracy study-lo-candidates clean
 
 all: views
 
@@ -89,9 +89,9 @@ study-table-accuracy: tables
 study-mixer-sweep: install
 	benches/study/mixer_sweep.sh $(PYTHON) tests/cases/mixer_sizings.txt build/study/mixer_sweep
 
-# the LO power and mismatch study of doc/lo.rst, about 40 minutes on 8 cores
-study-lo-sizes: install tables
-	$(PYTHON) benches/study/lo_sizes.py tests/cases/lo_sizes.txt build/study/lo_sizes
+# the LO candidates of doc/lo.rst through the lo bench and its derived runs, four ngspice runs at a time
+study-lo-candidates: install tables
+	$(PYTHON) benches/study/lo_candidates.py tests/cases/lo_candidates.txt build/study/lo_candidates
 
 clean:
 	rm -rf build

@@ -14,9 +14,6 @@ xlo clk_p clk_n vb g0 g1 g2 g3 lo0 lo1 lo2 lo3 pump_p pump_n lovdd 0 jerboa_lo
 vlo lovdd 0 {vdd}
 vclkp clk_p 0 pulse(0 {vdd} {clock_period / 2} {edge} {edge} {clock_width} {clock_period})
 vclkn clk_n 0 pulse({vdd} 0 {clock_period / 2} {edge} {edge} {clock_width} {clock_period})
-* The divider starts in one of its own states, as in the lo bench. On a ramped supply it falls
-* into its wrong mode (pending list, miss:lo:divider_mode).
-.ic v(xlo.d0)=0 v(xlo.d1)=0 v(xlo.d2)={vdd} v(xlo.d3)={vdd}
 
 * two jerboa_tia on vbp and VBOOST at the default code, their inputs set by their own feedback,
 * on a supply of their own. Their pfet gates settle through Rb Cp over about 100 us, so the TIA

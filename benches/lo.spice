@@ -18,10 +18,7 @@ vbb1 bb1 0 {level}
 vbb2 bb2 0 {level}
 vbb3 bb3 0 {level}
 
-* The divider starts in one of its own states, as a reset would leave it. From the symmetric
-* operating point it can sit at its metastable point, and at ss_cold, ff_hot and fs_hot it then
-* never starts in simulation.
-.ic v(xlo.d0)=0 v(xlo.d1)=0 v(xlo.d2)={vdd} v(xlo.d3)={vdd}
+* No state is forced on the divider. Its one loop leaves the operating point within a few periods.
 
 * settling, then whole LO periods on a uniform grid
 .tran {step} {stop} {start} {step}

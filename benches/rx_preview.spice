@@ -20,8 +20,6 @@ vcode0 code0 0 {code0 * vdd}
 vcode1 code1 0 {code1 * vdd}
 vcode2 code2 0 {code2 * vdd}
 
-* the divider starts in one of its own states, as in the lo bench
-.ic v(xrx.xlo.d0)=0 v(xrx.xlo.d1)=0 v(xrx.xlo.d2)={vdd} v(xrx.xlo.d3)={vdd}
 .options minbreak=1e-15
 
 .tran {step} {stop} {start} {step}

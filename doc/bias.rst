@@ -119,8 +119,8 @@ the divider (VDD - level) over its resistance, and the regulator its tail and
 the sense divider's current. For the pump's drive, each of the two flying
 capacitors takes C (2 VDD - VBOOST) of charge from VDD once a period, with
 VBOOST at the clamp's balance point. Its power closure still holds the plan's bias
-reserve, as it holds the LO's, so the estimate is reported beside it and not
-yet closed on (pending list, unbuilt:tool:sizer_bias).
+reserve, while it closes on the LO's own estimate, so the bias estimate is
+reported beside it and not yet closed on (pending list, unbuilt:tool:sizer_bias).
 
 tests/test_bias_netlist.py checks the cell's structure and runs its operating
 point at the five corners with a replica TIA half on vbp. The reference runs
@@ -272,9 +272,10 @@ uW for the bias, the pump and the level shifters.
 
 ``make bias-crossing`` ran the ramp bench once more at ss, -40 C and 0.95 V,
 from the deck that signoff wrote for ss_cold with the supply lowered. There the
-LO's divider stops (``make lo-crossing``: lo0 crosses VDD/2 twice each LO
-period, so d0 to d3 hold still), the pump phases stay high, and VBOOST stays
-at 0.633 V, far under the window. Both runs are on the pending list.
+retimed NOR LO's divider stopped (``make lo-crossing``: lo0 crossed VDD/2
+twice each LO period, so d0 to d3 held still), the pump phases stayed high,
+and VBOOST stayed at 0.633 V, far under the window. With the NAND LO both
+runs pass (see below).
 
 The whole front end
 -------------------
@@ -309,16 +310,55 @@ supply current plus VDD times the current each clock source delivers.
      - 0.858
 
 S11 and the gain meet their rows at tt with the LO and the bias of the cells,
-and the power misses the 400 uW row, as the LO's own power predicted
-(doc/lo.rst, miss:lo:power). VBOOST lies within 6 mV of the bias bench's at tt.
+and the power missed the 400 uW row with the retimed NOR LO, as that LO's own
+power predicted. The same command on the design with the NAND LO, for 1293 s
+of analysis time on a loaded machine, gave S11 of -18.7 dB, 25.8 dB of gain on
+I and Q, 251.5 uW with the clock inputs and VBOOST of 1.568 V. S11 moved from
+-28.4 dB because Zin moved to 40.7 - j4.9 ohm. The NAND LO's pulses are
+22.6% wide at tt where the retimed NOR LO's were 23.6%, which we take as the
+likely cause but did not trace further. It meets the S11 row. VBOOST lies within 6 mV of the bias bench's at tt.
 This preview is not the rx bench, which is planned with the iq bench in item
 12.
+
+With the NAND LO
+~~~~~~~~~~~~~~~~
+
+The figures above are from the retimed NOR LO. The NAND LO of doc/lo.rst takes
+its pump phases from other nodes. ``signoff sim signoff/jerboa_rx.toml bias
+--schematic --corner C`` ran the ramp bench again with its final sizes at the
+two corners with the least margin and at sf_cold, where its pump phases come
+closest to their duty limit. The same deck at ss_cold with the supply at
+0.95 V stands for ``make bias-crossing``, which copies the deck of the earlier
+run. The other corners and the all-off start were not run again.
+
+.. list-table:: The ramp bench with the NAND LO
+   :header-rows: 1
+
+   * - corner
+     - VBOOST (V)
+     - all settled (LO periods)
+     - bias power (uW)
+   * - ss_cold
+     - 1.649
+     - 947.1
+     - 10.6
+   * - ff_hot
+     - 1.460
+     - 724.8
+     - 29.6
+   * - sf_cold
+     - 1.488
+     - 876.8
+     - 12.1
+   * - ss_cold at 0.95 V
+     - 1.546
+     - 947.6
+     - 8.5
 
 What is missing
 ---------------
 
-At ss, -40 C and 0.95 V the LO's divider stops, so the pump gets no clock and
-VBOOST falls under its window. The fix belongs to the LO. The clamp wastes its
+The clamp wastes its
 shunt current, 0.5 to 2.4 uA over the corners, and the pump's drive for it; a
 pump clock gated by a comparator on VBOOST would spend only what the loads
 take, at the cost of a comparator that settles to a logic level. The core's

@@ -200,8 +200,8 @@ Findings of the project's own runs
        clock), so that the divider's mismatch leaves the pulse edges. The
        retimed plan was reviewed again (findings 13 to 22).
      - The lo bench under mismatch, 0.77 degrees of I/Q sigma at 351 uW at
-       tt, and ``make study-lo-sizes`` (doc/lo.rst). The power row stays
-       missed, miss:lo:power of the pending list.
+       tt, and ``make study-lo-sizes`` of commit 9bd3434. The NAND LO of
+       doc/lo.rst meets both rows on the lo bench.
 
 Review of the retimed LO
 ------------------------
@@ -289,8 +289,8 @@ then what we changed and measured on the sign-off models.
      - serious
      - A new budget or a topology with less switched capacitance at the
        clock rate.
-     - miss:lo:power of the pending list, with the figures of ``make
-       lo-corners``
+     - The NAND LO of doc/lo.rst, 181.9 uW at ff_hot on the lo bench, and
+       the study of candidates there
    * - 20
      - Started from d0 = d2 = VDD and d1 = d3 = 0, the divider stays there,
        lo1 and lo3 pulse together on every clock period and lo0 and lo2 stay
@@ -298,9 +298,10 @@ then what we changed and measured on the sign-off models.
      - serious
      - A power-on reset into the state that the benches start from, or weak
        static cross-coupling between d0 and d2 and between d1 and d3.
-     - The expected failures test_divider_leaves_its_wrong_mode and
-       test_divider_starts_on_a_ramped_supply, where a supply ramp from 0 V
-       also ends in the wrong mode (miss:lo:divider_mode)
+     - The NAND LO's divider has one loop. test_divider_leaves_its_wrong_mode
+       starts it from all sixteen levels of its latch nodes and
+       test_divider_starts_on_a_ramped_supply from a supply ramp, at every
+       corner (tests/test_lo_netlist.py)
    * - 21
      - XGATE0 at 0.42 um left a positive gap of 68.5 ps at sf_cold.
      - minor
@@ -314,4 +315,106 @@ then what we changed and measured on the sign-off models.
      - Pump phases with a small non-overlap, from the LO pulses or skewed
        pump inverters.
      - planned with the pump bench of the bias cell in item 6
+
+Review of the NAND LO
+---------------------
+
+The NAND LO was reviewed with only the requirements and the changed plan in
+hand, on a bench of the reviewer's own built on the kit's libs.tech/combined
+models. The reviewer's netlist had the pump's first stage at 1.0/2.0 um, which
+we then shrank to 0.42/0.84 um (doc/lo.rst). Each row gives the reviewer's
+case and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 23
+     - At ss_cold and 0.95 V the divider does not divide at 866 or 900 MHz,
+       and at 800 MHz lo0 has a duty of 12.8%. At ss_cold the cell fails at
+       0.96 V, so the margin at 1.0 V is 30 to 40 mV. The loop's latches
+       settle too slowly.
+     - fatal for the crossing
+     - Wider latches and followers, and a strong pull-up on data1 alone,
+       which closes the loop. The reviewer's 1.2/3.0 um everywhere drew
+       202 uW at ff_hot and 900 MHz, over the LO's share.
+     - ``make lo-crossing`` divides at ss, -40 C and 0.95 V with a gap of
+       142.4 ps (doc/lo.rst), and the bias bench holds VBOOST at 1.546 V
+       there (doc/bias.rst)
+   * - 24
+     - At fs_hot with no mismatch the I/Q error was -0.62 degrees at 866 MHz,
+       and 20 mismatch samples at fs_hot gave -3.47 degrees at mean - 3
+       sigma and a least gap of 10.96 ps.
+     - serious
+     - The pump's first stage loaded only the I data. At 0.42/0.84 um the
+       nominal error at fs_hot is -0.08 degrees on our scratch bench.
+     - The lo bench at fs_hot, 0.24 degrees of spacing error (doc/lo.rst).
+       30 samples at fs_hot on a scratch run of the bench's deck gave -2.82
+       to +2.72 degrees and a least gap of 9.5 ps (miss:lo:fs_hot_mismatch)
+   * - 25
+     - The gap is the difference of the start and end paths, about 30 ps at
+       fs_hot. Both clocks at 48% duty leave 6.1 ps there, 150 ps edges
+       12.8 ps, and 100 ps edges on clk_n alone 9.2 ps.
+     - serious against our 15 ps target
+     - Non-overlap that does not rest on the clock pins, or a clock source
+       specified to 49% duty and edges of 60 ps or less
+     - miss:lo:clock_source
+   * - 26
+     - The I/Q error follows any difference of the pins, 0.156 degrees per
+       ps of skew. Edges of 100 ps on clk_n against 30 ps on clk_p give
+       -3.03 degrees at tt with no mismatch.
+     - serious
+     - A clock receiver that makes the pins complementary, or a clock source
+       specified to 5 ps of skew and edges matched within 20 ps
+     - miss:lo:clock_source, with the figures of the study in doc/lo.rst
+   * - 27
+     - The pump phases reach 57.4% and 59.4% duty at sf_cold, 0.25% inside
+       the 60% limit, and 60.14% with both clocks at 52%.
+     - serious
+     - Balanced pump stages, or both phases from one node with a
+       cross-coupled output
+     - The I data inverters have a weak pull-up. test_pump_phases_in_antiphase
+       passes at every corner, and the bias bench at sf_cold settles VBOOST
+       at 1.488 V (doc/bias.rst)
+   * - 28
+     - From supply ramps of 5 and 100 periods and from every stored level,
+       mid-rail ones included, at ss_cold and ff_hot, the phases come in
+       order within 1.21 LO periods. A start with lo1 and lo3 high leaves
+       Cc charged wrongly for about 70 periods.
+     - none
+     - Allow for the gates' settling in the wake-up time
+     - test_divider_leaves_its_wrong_mode and
+       test_divider_starts_on_a_ramped_supply at every corner
+   * - 29
+     - 30 mismatch samples at ff_hot gave -1.23 to +1.34 degrees at 3 sigma
+       and a least gap of 35.1 ps; at tt -1.83 to +1.95 degrees.
+     - none
+     - none needed
+     - The 30 samples at tt of doc/lo.rst
+   * - 30
+     - The cell drew 148.9 uW at tt and 176.8 uW at ff_hot, at most 181.7 uW
+       in any of the reviewer's cases.
+     - none
+     - none needed
+     - ``make lo-corners`` with the sizes after the review, 154.2 and
+       181.9 uW (doc/lo.rst)
+   * - 31
+     - With the clocks stopped at ff_hot a latch node reaches mid-rail in
+       about 20 ns, 35 times the hold in operation. At fs_hot b and c sit
+       0.29 to 0.33 V off the rail at the end of a hold.
+     - minor
+     - none beyond finding 24
+     - not run at fs_hot with the clocks stopped
+   * - 32
+     - The plan said the gate swings about 0.85 V above and below Vb; at tt
+       it goes 0.70 V above and 0.21 V below.
+     - minor
+     - The swing is 85% of VDD peak to peak, a quarter of it above Vb's
+       mean for a 25% pulse.
+     - doc/lo.rst, section Sizing
 

@@ -11,17 +11,17 @@ build/design/jerboa_rx.json. ``make`` runs it before the netlists and the
 layout, so the mixer that sign-off checks is the sizer's.
 
 The sizer also sizes the LO (LO generation). It takes the plan's gate levels
-(0.95 V over the baseband level when on, 0.10 V when off), counts the charge of
-the switch gates through Cc, and holds a reserve for the rest of the LO and for
-the bias when it closes the power budget. It then scales the LO's clock, NOR
-and driver stages for the I/Q delay sigma of the specification, adds the LO's
-Cc, Rb and Vb to the design, and reports its estimate of the whole LO's power
-beside the reserve (doc/lo.rst).
+(0.95 V over the baseband level when on, 0.10 V when off) and sets the LO's
+Cc, Rb and Vb for the switches. It scales the clock inverters, NANDs and
+drivers of ``jerboa_lo`` for the I/Q delay sigma of the specification and
+estimates the LO's power at every corner. The power closure takes that
+estimate for each sizing it tries (doc/lo.rst).
 
 Last, the sizer copies the bias cell's sizes from the specification and solves
 the length of its reference resistor, so that the constant-gm core sets a TIA
 half at its design current at tt. It estimates the bias cell's power at every
-corner by branch and reports it beside the bias reserve (doc/bias.rst).
+corner by branch and reports it beside the bias reserve, which the power
+closure still holds (doc/bias.rst).
 
 How it sizes
 ------------
@@ -61,10 +61,13 @@ pair builds the whole signal path.
 
 For every pair the sizer sets RF for the gain margin and takes the noise
 figure at the NF row's corners from the closed form. Of the pairs within the
-noise margin it keeps the one with the least power at its worst corner. It
-then sets RF again with the solved switched network, rounds RF to whole
-feedback units, and checks every margin at every corner. A margin out of reach
-stops it with the row and the best figure found, and no design file is written.
+noise margin it keeps the one with the least power at its worst corner, with
+the LO's estimate for that pair's switches in the power. It then sets RF again
+with the solved switched network, rounds RF to whole feedback units, and
+checks every margin at every corner. A margin out of reach stops it with the
+row and the best figure found, and no design file is written. Past the power
+margin, that figure is the least worst-corner power with the LO's estimate
+inside, and the message names its corner and the LO's share.
 
 .. list-table:: Margins of specs/jerboa_rx.toml
    :header-rows: 1
@@ -103,20 +106,112 @@ equation for r"), so in simulation res_xhigh_po is flat over temperature. The
 bias bench will see the smaller spread of the simulator, while the sizer budgets
 for the larger one of silicon.
 
-The LO reserve of 110 uW covers the clock inputs, the divider and its data
-inverters, the gating and the drivers' own nodes, and the bias reserve of 30 uW
-at tt scales with the TIA current. The LO's own estimate is far past that
-reserve (doc/lo.rst), so the closure keeps both reserves and the front end's
-power stays open on the pending list. With the LO's and the bias cell's own
-estimates the front end comes to 540.6 uW at ff_hot.
+The closure adds the LO's own estimate at every corner to the TIA. The bias
+cell is still a reserve of 30 uW at tt that scales with the TIA current, and
+its own estimate is only reported (pending list, unbuilt:tool:sizer_bias).
+
+.. list-table:: Power of the sized design in uW
+   :header-rows: 1
+
+   * - corner
+     - TIA
+     - LO estimate
+     - bias reserve
+     - total
+     - total with the bias estimate
+   * - tt
+     - 68.0
+     - 182.6
+     - 30.0
+     - 280.6
+     - 268.9
+   * - ss_cold
+     - 40.0
+     - 162.8
+     - 17.7
+     - 220.5
+     - 216.6
+   * - ff_hot
+     - 112.4
+     - 201.1
+     - 49.6
+     - 363.1
+     - 339.8
+   * - sf_cold
+     - 47.3
+     - 161.4
+     - 20.9
+     - 229.6
+     - 223.0
+   * - fs_hot
+     - 93.6
+     - 203.6
+     - 41.3
+     - 338.6
+     - 320.6
+
+The front end closes at ff_hot, with 16.9 uW to spare under the 380 uW
+margin. The spread of the TIA current over the corners, which the constant-gm
+bias sets and which is largest at ff_hot, was therefore not needed as a lever.
+
+The LO's estimate
+~~~~~~~~~~~~~~~~~
+
+The estimate is C V^2 f of every node of ``jerboa_lo``, with the clock inputs
+counted as the charge that the two clock sources deliver at 866 MHz and the
+other nodes at 433 MHz. Each lo net carries Cc in series with the switch gate
+and the 20 fF of [lo] wiring, and each Rb the square wave of its gate. Cc and
+the gate follow the switch width of the pair being tried, and the clock
+inverters, NANDs and drivers are scaled for the delay sigma with that pair's
+load on the lo nets. The estimate leaves out short-circuit current and the
+stack nodes inside the latches and NANDs. Of the 201.1 uW at ff_hot, the switch
+gates through Cc take 67.5 uW, the clock inputs 38.3 uW, the clock inverters
+28.2 uW, the NAND outputs with the drivers' inputs 21.9 uW, the divider and the
+data inverters 31.4 uW, and the drivers, the pump inverters and Rb the
+remaining 13.6 uW. The lo bench has no wiring, and there the estimate lies
+within 10% of the bench at the five corners (doc/lo.rst).
+
+``jerboa.sizer.lo_estimate`` gives the same estimate for the [lo] sizes of any
+design file, with the switch gate and the wiring as arguments, so that the lo
+bench, which has no wiring, can be held against it.
+
+One run of the delay sigma takes about 2 s, too long for each of the 270 pairs
+within the noise margin. The sizer keeps the scale for each load and the
+stages' own power at each corner and scale. The timing stages only grow from
+the specification's sizes, so a pair's power with them unscaled is a floor
+under its power, and the delay sigma runs only where that floor is under the
+best power so far. With the present specification it ran once, and the LO's
+part of the search took 4.6 of its 30.2 CPU seconds. Whole runs of the sizer
+took 35 to 52 s with the estimate and 28 to 53 s with the reserve, back to back
+on a machine shared with other runs, so the difference is within the
+machine's spread.
+
+The scale rounds assume that the sigma falls as the square root of the area.
+The drivers' load stays the same, so it falls faster and the rounds overshoot.
+The sizer therefore halves back between the last scale that missed and the
+one that met the target, to the least step of 0.05 that meets it. With the
+present sizes the scale stays at 1.
+
+We checked the clock inputs by hand at tt, for the present sizes. Each pin
+drives its clock inverter and one clocked device of each of the four latches,
+2.9 um of nfet and 8.0 um of pfet in all. With Cgg at 0.5 V of Vgs and Vds
+from the tt tables, 1.058 fF/um for the nfet and 1.517 fF/um for the pfet, a
+pin carries 15.20 fF, and the two pins take
+2 x 15.20 fF x (1.0 V)^2 x 866 MHz = 26.3 uW. The estimate gives 31.8 uW.
+The 5.5 uW between them is Cgg averaged over the swing rather than taken at
+0.5 V, and the gate-drain capacitance, which the estimate counts a second time
+because an inverter's output moves against its input. A clocked device's drain moves on every other
+clock edge only, so for the latches that second count is on the high side.
+tests/test_sizer.py holds the row between the hand figure and 1.5 times it.
 
 Results
 -------
 
 The tables below were made by ``make size``, ``make path-corners`` and
-``make sizer-report`` on the commit that retimed the LO, where the sizer with
-its LO part ran in 16.5 s. The path runs gave the same figures as on the commit
-that added the sizer, whose signal-path sizes are the same. The sizer
+``make sizer-report``. The path runs are those of the commit that retimed the
+LO, and the power rows were made again by ``make sizer-report`` on the commit
+that brought the NAND LO, whose signal-path sizes are the same. The path runs
+gave the same figures as on the commit that added the sizer. The sizer
 chose 17 uA per half and 20 um switches. Wider switches lower Rsw, but every
 5 um adds gate charge to the LO, and the noise margin is met without them.
 
@@ -146,10 +241,9 @@ the front end, with a wider spread than the sizer's power table assumes
 What is missing
 ---------------
 
-The power closure on the LO's and the bias cell's own estimates and the
-layouts of the TIA, LO and bias cells are not built, and
-the wiring resistance of the switches is taken from a probe of the extracted
-first sizing, not measured on this design. The path bench on the extracted
-mixer was run once, at tt on the hand-made design
-tests/cases/design_sized.json, where it gave S11 of -27.1 dB and 0.28 dB less
-gain than the schematic for 285 CPU seconds.
+The power closure on the bias cell's own estimate and the layouts of the TIA,
+LO and bias cells are not built, and the wiring resistance of the switches is
+taken from a probe of the extracted first sizing, not measured on this design.
+The path bench on the extracted mixer was run once, at tt on the hand-made
+design tests/cases/design_sized.json, where it gave S11 of -27.1 dB and 0.28 dB
+less gain than the schematic for 285 CPU seconds.

@@ -44,27 +44,13 @@ TIA_KEYS = {
     "shifter_pfet_length": float,
 }
 CODES = 8
-# um, pF and V; every stage is an inverter or gate of lvt devices at nfet_length and pfet_length,
-# and the driver widths grow by driver_taper per stage from the first
+# um, pF and V; every stage is an inverter, a C2MOS latch or a NAND of lvt devices at nfet_length
+# and pfet_length
+LO_STAGES = ("clock", "latch", "follower", "data_i", "data_q", "nand_clock", "nand_data", "driver", "pump_input", "pump")
 LO_KEYS = {
     "nfet_length": float,
     "pfet_length": float,
-    "clock_nfet_width": float,
-    "clock_pfet_width": float,
-    "couple_nfet_width": float,
-    "couple_pfet_width": float,
-    "latch_nfet_width": float,
-    "latch_pfet_width": float,
-    "data_nfet_width": float,
-    "data_pfet_width": float,
-    "nor_nfet_width": float,
-    "nor_pfet_width": float,
-    "driver_stages": int,
-    "driver_nfet_width": float,
-    "driver_pfet_width": float,
-    "driver_taper": float,
-    "pump_nfet_width": float,
-    "pump_pfet_width": float,
+    **{f"{stage}_{kind}_width": float for stage in LO_STAGES for kind in ("nfet", "pfet")},
     "cc": float,
     "rb_width": float,
     "rb_length": float,
@@ -193,8 +179,6 @@ def load(path):
     lo = section(path, data, "lo", LO_KEYS, optional=True)
     if lo is not None:
         positive(path, "lo", lo)
-        if lo["driver_stages"] % 2:
-            raise DesignError(f"design file {path}: [lo] driver_stages must be even, so lo_k keeps the NOR's sense")
         design["lo"] = lo
     bias = section(path, data, "bias", BIAS_KEYS, optional=True)
     if bias is not None:

@@ -7,6 +7,7 @@ import jinja2
 
 from jerboa import DesignError
 from jerboa.cells import mixer_geometry
+from jerboa.design import LO_STAGES
 from jerboa.layout.capacitor import mim_size
 from jerboa.layout.draw import snap
 from jerboa.pdk import DEVICES, NARROWEST_FINGER, NARROWEST_RESISTOR, SHORTEST
@@ -112,13 +113,8 @@ def tia(design, kit):
 
 
 # Each LO device is split into the fewest fingers of at most this width, as the device tables
-# are, and its finger width rounds to the 5 nm grid, so a tapered stage may differ from
-# first width times taper by a few nm.
+# are, and its finger width rounds to the 5 nm grid.
 WIDEST_FINGER = 5.0
-# The latch keepers are clocked, so they never fight the latch, and only hold its nodes between
-# clock edges. At the narrowest finger they add the least load to the divider, whose speed at
-# ss_cold is set by the load that its nodes put on each other.
-KEEPER_WIDTH = NARROWEST_FINGER
 
 
 def lo_fet(name, kind, width, length):
@@ -133,39 +129,20 @@ def lo_fet(name, kind, width, length):
     return {"width": number(finger * fingers), "length": number(length), "fingers": fingers}
 
 
-def lo_inverter(sizes, name, scale=1.0):
-    """Both devices of an inverter or gate of [lo], its widths name_nfet_width and name_pfet_width times scale."""
-    return {kind[0]: lo_fet(f"{name}_{kind}", kind, sizes[f"{name}_{kind}_width"] * scale, sizes[f"{kind}_length"])
+def lo_inverter(sizes, name):
+    """Both devices of a stage of [lo], its widths name_nfet_width and name_pfet_width."""
+    return {kind[0]: lo_fet(f"{name}_{kind}", kind, sizes[f"{name}_{kind}_width"], sizes[f"{kind}_length"])
             for kind in ("nfet", "pfet")}
 
 
-def lo_phase(index, stages):
-    """Nets of phase index: the divider nodes it reads, its driver chain, and its pump output."""
-    pump = {0: "pump_p", 2: "pump_n"}.get(index)
-    return {
-        "index": index,
-        "next": (index + 1) % 4,
-        "opposite": (index + 2) % 4,
-        # the latch of d0 and d2 is transparent while clock_p is high, that of d1 and d3 while clock_n is
-        "clock": "pn"[index % 2],
-        "clock_bar": "np"[index % 2],
-        # lo_k is high while its gating clock is low and d(k+3) is high, which is the window of
-        # that clock after d(k+2) falls and before d(k+1) rises
-        "data": (index + 3) % 4,
-        "gating": "np"[index % 2],
-        "driver_nodes": [f"nor{index}"] + [f"drive{index}_{stage}" for stage in range(1, stages)] + [f"lo{index}"],
-        "pump": pump,
-        "pump_inverted": f"{pump}_inverted" if pump else f"pump_dummy{index}",
-    }
+# the latch node that each phase's data inverter reads, so that data_k is high while lo_k may pulse
+LO_DATA = {0: "c", 1: "a", 2: "b", 3: "e"}
 
 
 def lo(design, kit):
     if "lo" not in design:
         raise DesignError(f"design {Path(design['source']).name} has no [lo] table, so jerboa_lo cannot be written")
     sizes = design["lo"]
-    stages = sizes["driver_stages"]
-    if stages < 2 or stages % 2:
-        raise DesignError(f"[lo] driver_stages must be a positive even count, not {stages}")
     if sizes["rb_width"] < NARROWEST_RESISTOR - 1e-9:
         raise DesignError(f"[lo] rb_width of {sizes['rb_width']} um is under the kit's {NARROWEST_RESISTOR} um")
     return environment().get_template("jerboa_lo.spice").render(
@@ -174,16 +151,8 @@ def lo(design, kit):
         pfet=DEVICES["pfet_lvt"],
         mim=DEVICES["mim"],
         xhigh=RESISTORS["xhigh"],
-        clock=lo_inverter(sizes, "clock"),
-        couple=lo_inverter(sizes, "couple"),
-        latch=lo_inverter(sizes, "latch"),
-        keeper={kind[0]: lo_fet(f"keeper_{kind}", kind, KEEPER_WIDTH, sizes[f"{kind}_length"])
-                for kind in ("nfet", "pfet")},
-        data=lo_inverter(sizes, "data"),
-        nor=lo_inverter(sizes, "nor"),
-        drivers=[lo_inverter(sizes, "driver", sizes["driver_taper"] ** stage) for stage in range(stages)],
-        pump=lo_inverter(sizes, "pump"),
-        phases=[lo_phase(index, stages) for index in range(4)],
+        **{stage: lo_inverter(sizes, stage) for stage in LO_STAGES},
+        phases=[{"index": index, "latch": LO_DATA[index], "clock": "iq"[index % 2]} for index in range(4)],
         cc_side=number(mim_size(sizes["cc"] * 1000, kit)),
         rb={"width": number(sizes["rb_width"]), "length": number(sizes["rb_length"])},
     )

@@ -26,7 +26,7 @@ FIELDS = {
                "dc_block": float},
     "margins": {"s11_db": float, "s11_band_db": float, "gain_db": float, "nf_db": float, "gm_rf_min": float,
                 "power_uw": float},
-    "reserve": {"lo_uw": float, "bias_uw": float},
+    "reserve": {"bias_uw": float},
     "mixer": {"switch_length": float, "finger": float, "switch_widths": list, "wiring": float, "rf_wiring": float,
               "cbb_max": float, "bandwidth": float},
     "drive": {"gate_high": float, "gate_low": float, "vboost": float},
@@ -35,7 +35,7 @@ FIELDS = {
             "rf_unit": float, "switch_share": float, "switch_length": float, "shifter_nfet": list,
             "shifter_pfet": list},
     "lo": {**{key: float for key in design.LO_KEYS if key not in ("cc", "rb_width", "rb_length", "vb")},
-           "driver_stages": float, "wiring": float, "rb_settling": float, "delay_sigma": float},
+           "wiring": float, "rb_settling": float, "delay_sigma": float},
     "bias": {key: float for key in design.BIAS_KEYS if key not in SIZED_BIAS},
 }
 # the limits of the specification that the sizer closes
@@ -286,6 +286,7 @@ class Sizer:
         # the MIM parts of Cin and Cc follow each corner's capacitors
         self.mim_ratio = {corner.name: corner.passives.mim(30.0, 30.0) / self.typical.passives.mim(30.0, 30.0)
                           for corner in corners}
+        self.lo = LoSizer(spec, self)
 
     # the TIA at one current
 
@@ -405,31 +406,42 @@ class Sizer:
                                                                    if c.name == name))
                 for name in self.nf_corners}
 
-    def power(self, candidate):
-        """Power in uW of each block at each corner, and the total."""
-        spec, reserve = self.spec, self.spec["reserve"]
-        swing = spec["drive"]["gate_high"] - spec["drive"]["gate_low"]
+    def power(self, candidate, lo_scale=None):
+        """Power in uW of each block at each corner, and the total.
+
+        The LO is its own estimate for the candidate's switches, with the timing stages at
+        lo_scale or as the delay sigma scales them. The bias cell is still a reserve at tt
+        that follows the TIA current.
+        """
         table = {}
         for corner in self.corners:
             vdd = corner.tables.vdd
             current = self.projected(corner, candidate.current, candidate.nfet)
-            gate = candidate.switch_width * self.per_um(corner, "gate", candidate.levels[corner.name])
-            coupling = swing / vdd
-            cc = gate * coupling / (1 - coupling)
             rows = {
                 "tia": 4 * current * vdd * 1e6,
-                "lo gates": model.lo_power(cc, gate, 0.0, vdd, self.f0) * 1e6,
-                "lo other": reserve["lo_uw"],
-                "bias": reserve["bias_uw"] * current / candidate.current,
+                "lo": sum(self.lo.power(candidate, corner, lo_scale).values()),
+                "bias": self.spec["reserve"]["bias_uw"] * current / candidate.current,
             }
             rows["total"] = sum(rows.values())
             table[corner.name] = rows
         return table
 
+    def worst_power(self, candidate, lo_scale=None):
+        """The largest total over the corners, and its corner."""
+        table = self.power(candidate, lo_scale)
+        corner = max(table, key=lambda name: table[name]["total"])
+        return table[corner]["total"], corner
+
     def search(self):
-        """The least worst-corner power over switch width and current that meets the noise margin."""
+        """The least worst-corner power over switch width and current that meets the noise margin.
+
+        The LO's timing stages only grow from the specification's sizes, so a candidate's power
+        with them unscaled is a floor under its power, and the delay sigma runs only for a
+        candidate whose floor is under the best so far.
+        """
         spec = self.spec
-        best, closest, failures = None, None, []
+        margin = spec["margins"]["power_uw"]
+        best, closest, failures, refused = None, None, [], []
         for current in spec["tia"]["currents"]:
             for width in spec["mixer"]["switch_widths"]:
                 try:
@@ -439,25 +451,36 @@ class Sizer:
                     failures.append(str(error))
                     continue
                 noise = max(self.noise_figures(candidate).values())
-                power = max(rows["total"] for rows in self.power(candidate).values())
                 if closest is None or noise < closest[0]:
                     closest = (noise, current, width)
                 if noise > spec["margins"]["nf_db"]:
                     continue
+                if best is not None and self.worst_power(candidate, lo_scale=1.0)[0] >= best[0] - 1e-9:
+                    continue
+                try:
+                    power, corner = self.worst_power(candidate)
+                except DesignError as error:
+                    refused.append(str(error))
+                    continue
                 if best is None or power < best[0] - 1e-9:
-                    best = (power, candidate)
-            if best is not None and best[0] > spec["margins"]["power_uw"]:
+                    best = (power, candidate, corner)
+            if best is not None and best[0] > margin:
                 break
         if closest is None and failures:
             raise DesignError(f"no sizing could be made; the first tried gave: {failures[0]}")
+        if best is None and refused:
+            raise DesignError(f"no sizing within the noise margin has an LO that can be sized; the first gave: "
+                              f"{refused[0]}")
         if best is None:
             figure = f"{closest[0]:.2f} dB at {closest[1]:g} uA and {closest[2]:g} um" if closest else "none"
             raise DesignError(f"row nf: no sizing reaches the margin of {spec['margins']['nf_db']} dB; "
                               f"the best was {figure}")
-        if best[0] > spec["margins"]["power_uw"]:
-            raise DesignError(f"row power: the least worst-corner power is {best[0]:.1f} uW, "
-                              f"past the margin of {spec['margins']['power_uw']} uW")
-        return best[1]
+        power, candidate, corner = best
+        if power > margin:
+            lo = self.power(candidate)[corner]["lo"]
+            raise DesignError(f"row power: the least worst-corner power is {power:.1f} uW at {corner}, "
+                              f"{lo:.1f} uW of it the LO's estimate, past the margin of {margin} uW")
+        return candidate
 
     # the feedback resistor
 
@@ -503,148 +526,222 @@ class Sizer:
 # the LO chain
 
 # stages whose mismatch moves the pulse edges, scaled together to meet the delay sigma
-TIMING_STAGES = ("clock", "nor", "driver")
+TIMING_STAGES = ("clock", "nand_clock", "nand_data", "driver")
 # rounds of scaling, each from the sigma of the round before
 SIGMA_ROUNDS = 4
 # the timing stages grow in steps of this share
 SCALE_STEP = 0.05
+# the [lo] sizes of the stages, and with Cc and Rb those that the power estimate reads
+STAGE_KEYS = ("nfet_length", "pfet_length",
+              *(f"{stage}_{kind}_width" for stage in design.LO_STAGES for kind in ("nfet", "pfet")))
+LO_POWER_KEYS = (*STAGE_KEYS, "cc", "rb_width", "rb_length")
+
+
+def lo_stages(sizes):
+    """Every stage of jerboa_lo as an inverter, and the timing path from a clock pin to lo_k.
+
+    A C2MOS latch's stacks are each taken as one device of half the width, and the NAND's
+    two series nfets as one device of their series width. In the path the clock inverter
+    drives the clock inputs of two NANDs.
+    """
+    def inverter(nfet, pfet):
+        return model.Inverter((nfet, sizes["nfet_length"]), (pfet, sizes["pfet_length"]))
+
+    def stage(name):
+        return inverter(sizes[f"{name}_nfet_width"], sizes[f"{name}_pfet_width"])
+
+    chain = {name: stage(name) for name in ("clock", "data_i", "data_q", "driver", "pump_input", "pump", "nand_clock",
+                                            "nand_data")}
+    for name in ("latch", "follower"):
+        chain[name] = inverter(sizes[f"{name}_nfet_width"] / 2, sizes[f"{name}_pfet_width"] / 2)
+    clock_n, data_n = sizes["nand_clock_nfet_width"], sizes["nand_data_nfet_width"]
+    chain["nand"] = inverter(clock_n * data_n / (clock_n + data_n), sizes["nand_clock_pfet_width"])
+    path = [chain["clock"], chain["nand"], chain["driver"]]
+    return chain, path
+
+
+def lo_sizes(sizes):
+    """The [lo] sizes that the power estimate reads, each a positive number."""
+    if not isinstance(sizes, dict):
+        raise DesignError(f"the [lo] sizes must be a table, not {sizes!r}")
+    missing = [key for key in LO_POWER_KEYS if key not in sizes]
+    if missing:
+        raise DesignError(f"the [lo] sizes lack {', '.join(missing)}")
+    return {key: model.positive(f"[lo] {key}", sizes[key]) for key in LO_POWER_KEYS}
+
+
+def lo_node_power(tables, sizes, frequency):
+    """C V^2 f of the LO's own nodes at a corner, in uW per block.
+
+    Short-circuit current and the stack nodes inside the latches and NANDs are left out. The
+    clocked devices of a latch count as an inverter's input, with their gate-drain capacitance
+    twice, though their drains move on only every other clock edge.
+    """
+    vdd = tables.vdd
+    f_lo, f_clock = frequency, 2 * frequency
+    chain, _ = lo_stages(sizes)
+
+    def gate(stage):
+        return model.input_capacitance(tables, stage, vdd)
+
+    def drain(stage):
+        half = vdd / 2
+        return sum(width * (tables.lookup(device, "cdb", length, half, half)
+                            + tables.lookup(device, "cgd", length, half, half))
+                   for device, (width, length) in (("nfet", stage.nfet), ("pfet", stage.pfet)))
+
+    latch, follower = (model.Inverter((sizes[f"{name}_nfet_width"], sizes["nfet_length"]),
+                                      (sizes[f"{name}_pfet_width"], sizes["pfet_length"]))
+                       for name in ("latch", "follower"))
+    rows = {
+        # each pin charges its clock inverter and one clocked device of each of the four latches
+        "clock inputs": 2 * (gate(chain["clock"]) + gate(latch) + gate(follower)) * f_clock,
+        # each clock inverter drives the clock inputs of two NANDs
+        "clock inverters": 2 * (drain(chain["clock"]) + 2 * gate(chain["nand_clock"])) * f_clock,
+        # a, b, c and e drive a data inverter each, b the data input of latch a, a and c those of the followers
+        "divider": (2 * drain(latch) + 2 * drain(follower) + gate(latch) + 2 * gate(follower)
+                    + 2 * gate(chain["data_i"]) + 2 * gate(chain["data_q"])) * f_lo,
+        # data1 also drives latch b, and data0 and data2 the pump inverters
+        "data inverters": (2 * (drain(chain["data_i"]) + drain(chain["data_q"])) + 4 * gate(chain["nand_data"])
+                           + gate(latch) + 2 * gate(chain["pump_input"])) * f_lo,
+        "gating": 4 * (gate(chain["driver"]) + drain(chain["nand_clock"]) + drain(chain["nand_data"])) * f_lo,
+        "drivers": 4 * drain(chain["driver"]) * f_lo,
+        # two inverters per pump phase; the bias cell's pump that loads pump_p and pump_n is in its own estimate
+        "pump": 2 * (drain(chain["pump_input"]) + gate(chain["pump"]) + drain(chain["pump"])) * f_lo,
+    }
+    return {name: value * vdd ** 2 * 1e6 for name, value in rows.items()}
+
+
+def lo_coupling_power(passives, sizes, vdd, gate, wiring, frequency, mim_ratio=1.0):
+    """The lo nets into Cc and the switch gates, with their wiring, and the four Rb, in uW.
+
+    Cc is [lo] cc times mim_ratio, the corner's MIM capacitance over that at tt. Each gate
+    swings by VDD Cc / (Cc + Cg) about Vb and is high for a quarter of the period.
+    """
+    cc = sizes["cc"] * 1e-12 * model.positive("mim_ratio", mim_ratio)
+    rb = passives.xhigh_po(sizes["rb_width"], sizes["rb_length"])
+    return {"gates": model.lo_power(cc, gate, wiring, vdd, frequency) * 1e6,
+            "rb": 4 * model.bias_power(vdd * cc / (cc + gate), rb, 0.25) * 1e6}
+
+
+def lo_estimate(tables, passives, sizes, gate, wiring, frequency, mim_ratio=1.0):
+    """The LO's power at a corner in uW per block, for the [lo] sizes of a design file.
+
+    gate is a switch's gate capacitance in F over its swing, and wiring the wiring on each lo
+    net in F; the sizer takes [lo] wiring from the specification, and a bench without wiring 0.
+    frequency is the LO's in Hz.
+    """
+    checked = lo_sizes(sizes)
+    return {**lo_node_power(tables, checked, frequency),
+            **lo_coupling_power(passives, checked, tables.vdd, gate, wiring, frequency, mim_ratio)}
 
 
 class LoSizer:
-    """The LO for the signal path's switches: Cc, Rb and Vb, the timing stages for the I/Q delay sigma, and the power.
+    """The LO for a candidate's switches: Cc, Rb and Vb, the timing stages for the I/Q delay sigma, and the power.
 
     The divider, the data inverters and the pump inverters keep the specification's sizes,
-    which divide and set up the data at every corner. The clock inverters, the NORs and the
+    which divide and set up the data at every corner. The clock inverters, the NANDs and the
     drivers keep the specification's ratios and grow together until the I/Q delay sigma
-    meets delay_sigma.
+    meets delay_sigma. The power closure asks for every candidate within the noise margin,
+    so the scale for each load and the stages' own power at each corner are kept.
     """
 
-    def __init__(self, spec, sizer, chosen):
-        self.spec, self.lo, self.sizer, self.chosen = spec, spec["lo"], sizer, chosen
+    def __init__(self, spec, sizer):
+        self.spec, self.lo, self.sizer = spec, spec["lo"], sizer
         self.typical = sizer.typical
         self.period = 1 / sizer.f0
         drive = spec["drive"]
         self.coupling = (drive["gate_high"] - drive["gate_low"]) / self.typical.tables.vdd
         if not 0 < self.coupling < 1:
             raise DesignError("the gate's swing must be a share of VDD between 0 and 1")
-        if self.lo["driver_stages"] % 2 or self.lo["driver_stages"] < 2:
-            raise DesignError("the LO needs an even count of driver stages, so lo_k keeps the NOR's sense")
-        gate = self.gate(self.typical)
-        self.cc = gate * self.coupling / (1 - self.coupling)
-        self.scale = 1.0
-        self.iq_sigma = None
+        self.base = {key: self.lo[key] for key in STAGE_KEYS}
+        self.timings, self.nodes = {}, {}
 
-    def gate(self, corner):
-        return self.chosen.switch_width * self.sizer.per_um(corner, "gate", self.chosen.levels[corner.name])
+    def gate(self, candidate, corner):
+        return candidate.switch_width * self.sizer.per_um(corner, "gate", candidate.levels[corner.name])
 
-    def load(self, corner):
+    def cc(self, candidate):
+        """Cc in F that puts the share coupling of the driver's swing on the switch gate at tt."""
+        return self.gate(candidate, self.typical) * self.coupling / (1 - self.coupling)
+
+    def load(self, candidate, corner):
         """Each lo net's load: Cc in series with the switch gate, and wiring; Cc follows the corner's MIM."""
-        return model.series(self.cc * self.sizer.mim_ratio[corner.name], self.gate(corner)) \
+        return model.series(self.cc(candidate) * self.sizer.mim_ratio[corner.name], self.gate(candidate, corner)) \
             + self.lo["wiring"] * 1e-12
 
-    def stages(self, sizes):
-        """Every stage as an inverter, and the timing path from a clock pin to lo_k.
+    def delay_sigma(self, sizes, load):
+        """I/Q delay sigma in s at tt, with load on each lo net.
 
-        A C2MOS latch's stacks and the NOR's series pfets are each taken as one device of half the
-        width. In the path the NOR switches from its clock input, and the second clock inverter
-        sees only the NOR as its load.
+        I takes both edges of its pulses from clock_i and Q from clock_q, so the I/Q error in time
+        is s_q - s_i + (p1 + p3 - p0 - p2) / 2, with s the shift of a clock's pulse centre and p
+        that of one phase's NAND and driver, each centre the mean of a start and an end edge.
         """
-        def inverter(nfet, pfet):
-            return model.Inverter((nfet, sizes["nfet_length"]), (pfet, sizes["pfet_length"]))
-
-        def stage(name):
-            return inverter(sizes[f"{name}_nfet_width"], sizes[f"{name}_pfet_width"])
-
-        chain = {name: stage(name) for name in ("clock", "couple", "data", "pump")}
-        chain["latch"] = inverter(sizes["latch_nfet_width"] / 2, sizes["latch_pfet_width"] / 2)
-        chain["nor"] = inverter(sizes["nor_nfet_width"], sizes["nor_pfet_width"] / 2)
-        # one device of each kind on a clock or data input
-        chain["nor input"] = stage("nor")
-        drivers = [inverter(sizes["driver_nfet_width"] * sizes["driver_taper"] ** index,
-                            sizes["driver_pfet_width"] * sizes["driver_taper"] ** index)
-                   for index in range(sizes["driver_stages"])]
-        path = [chain["clock"], chain["clock"], chain["nor"], *drivers]
-        return chain, drivers, path
-
-    def delay_sigma(self, sizes):
-        """I/Q delay sigma in s at tt.
-
-        I takes both edges of its pulses from clock_n and Q from clock_p, so the I/Q error in time
-        is s_p - s_n + (p1 + p3 - p0 - p2) / 2, with s the shift of a clock's pulse centre and p
-        that of one phase's NOR and drivers, each centre the mean of a start and an end edge.
-        """
-        _, _, path = self.stages(sizes)
-        found = model.stage_sigmas(self.typical.tables, path, self.load(self.typical))
-        clock = sum(value ** 2 for edge in model.EDGES for value in found[edge][:2])
-        phase = sum(value ** 2 for edge in model.EDGES for value in found[edge][2:])
+        _, path = lo_stages(sizes)
+        found = model.stage_sigmas(self.typical.tables, path, load)
+        clock = sum(value ** 2 for edge in model.EDGES for value in found[edge][:1])
+        phase = sum(value ** 2 for edge in model.EDGES for value in found[edge][1:])
         return math.sqrt(clock / 2 + phase / 4)
 
-    def scaled(self, sizes, scale):
-        return {key: round(value * scale, 3) if key.split("_")[0] in TIMING_STAGES and key.endswith("_width")
-                else value for key, value in sizes.items()}
+    def scaled(self, scale):
+        return {key: round(value * scale, 3) if key.rsplit("_", 2)[0] in TIMING_STAGES and key.endswith("_width")
+                else value for key, value in self.base.items()}
 
-    def size(self):
-        lo, typical = self.lo, self.typical
-        base = {key: lo[key] for key in design.LO_KEYS if key in lo}
-        base["driver_stages"] = int(lo["driver_stages"])
-        target = lo["delay_sigma"] * 1e-12
-        for _ in range(SIGMA_ROUNDS):
-            sizes = self.scaled(base, self.scale)
-            self.iq_sigma = self.delay_sigma(sizes)
-            if self.iq_sigma <= target:
-                break
-            # sigma falls as the square root of the area
-            self.scale = math.ceil(self.scale * (self.iq_sigma / target) ** 2 / SCALE_STEP) * SCALE_STEP
-        else:
-            raise DesignError(f"the LO's I/Q delay sigma is {self.iq_sigma * 1e12:.2f} ps after {SIGMA_ROUNDS} "
-                              f"rounds of scaling, over the {lo['delay_sigma']} ps of [lo] delay_sigma")
-        rb = lo["rb_settling"] * self.period / (self.cc + self.gate(typical))
+    def timing(self, candidate):
+        """The timing stages' scale for the candidate's switches, and the I/Q delay sigma in s there."""
+        load = self.load(candidate, self.typical)
+        if load not in self.timings:
+            target = self.lo["delay_sigma"] * 1e-12
+            # scales in whole steps, the last that missed and the one tried
+            missed, steps = None, round(1 / SCALE_STEP)
+            for _ in range(SIGMA_ROUNDS):
+                sigma = self.delay_sigma(self.scaled(steps * SCALE_STEP), load)
+                if sigma <= target:
+                    break
+                # sigma falls as the square root of the area
+                missed, steps = steps, math.ceil(steps * (sigma / target) ** 2 - 1e-9)
+            else:
+                raise DesignError(f"the LO's I/Q delay sigma is {sigma * 1e12:.2f} ps after {SIGMA_ROUNDS} rounds "
+                                  f"of scaling for {candidate.switch_width:g} um switches, over the "
+                                  f"{self.lo['delay_sigma']} ps of [lo] delay_sigma")
+            # The drivers' load stays, so sigma falls faster than the square root of the area and
+            # the rounds overshoot; halving back finds the least step that meets the target.
+            while missed is not None and steps - missed > 1:
+                middle = (missed + steps) // 2
+                found = self.delay_sigma(self.scaled(middle * SCALE_STEP), load)
+                if found <= target:
+                    steps, sigma = middle, found
+                else:
+                    missed = middle
+            self.timings[load] = (steps * SCALE_STEP, sigma)
+        return self.timings[load]
+
+    def size(self, candidate, scale=None):
+        """The [lo] sizes for the candidate's switches, the timing stages at scale or as the delay sigma sets them."""
+        if scale is None:
+            scale, _ = self.timing(candidate)
+        typical, drive = self.typical, self.spec["drive"]
+        sizes = self.scaled(scale)
+        cc = self.cc(candidate)
+        rb = self.lo["rb_settling"] * self.period / (cc + self.gate(candidate, typical))
         width = self.spec["tia"]["rbias_width"]
-        drive = self.spec["drive"]
         swing = drive["gate_high"] - drive["gate_low"]
         sizes.update({
-            "cc": self.cc * 1e12, "rb_width": width,
+            "cc": cc * 1e12, "rb_width": width,
             "rb_length": math.ceil(typical.passives.xhigh_po_length(width, rb) / 0.005) * 0.005,
             # the gate's mean sits at Vb, a quarter of the period high
-            "vb": self.chosen.levels["tt"] + drive["gate_high"] - 0.75 * swing,
+            "vb": candidate.levels["tt"] + drive["gate_high"] - 0.75 * swing,
         })
         return sizes
 
-    def power(self, sizes, corner):
-        """C V^2 f of every node at a corner, in uW per block; short-circuit current left out."""
-        tables, vdd = corner.tables, corner.tables.vdd
-        f_lo, f_clock = self.sizer.f0, 2 * self.sizer.f0
-        chain, drivers, _ = self.stages(sizes)
-
-        def gate(stage):
-            return model.input_capacitance(tables, stage, vdd)
-
-        def drain(stage):
-            half = vdd / 2
-            return sum(width * (tables.lookup(device, "cdb", length, half, half)
-                                + tables.lookup(device, "cgd", length, half, half))
-                       for device, (width, length) in (("nfet", stage.nfet), ("pfet", stage.pfet)))
-
-        energy = vdd ** 2
-        rows = {
-            # each clock source charges its inverter's input once a period
-            "clock inputs": 2 * gate(chain["clock"]) * energy * f_clock,
-            # each buffered clock drives four latches' clocked devices and the clock inputs of two NORs
-            "clock buffers": 2 * (gate(chain["clock"]) + gate(chain["couple"]) + 2 * drain(chain["clock"])
-                                  + drain(chain["couple"]) + 4 * gate(chain["latch"])
-                                  + 2 * gate(chain["nor input"])) * energy * f_clock,
-            "divider": 4 * (2 * gate(chain["latch"]) + gate(chain["data"]) + 2 * drain(chain["latch"]))
-            * energy * f_lo,
-            "data inverters": 4 * (drain(chain["data"]) + gate(chain["nor input"]) + gate(chain["pump"]))
-            * energy * f_lo,
-            "gating": 4 * (gate(drivers[0]) + drain(chain["nor"])) * energy * f_lo,
-            "drivers": 4 * sum(drain(stage) + (gate(drivers[index + 1]) if index + 1 < len(drivers) else 0.0)
-                               for index, stage in enumerate(drivers)) * energy * f_lo,
-            "gates": 4 * self.load(corner) * energy * f_lo,
-        }
-        rb = corner.passives.xhigh_po(sizes["rb_width"], sizes["rb_length"])
-        rows["rb"] = 4 * model.bias_power(self.coupling * vdd, rb, 0.25)
-        return {name: value * 1e6 for name, value in rows.items()}
+    def power(self, candidate, corner, scale=None):
+        """The LO's estimate at a corner in uW per block, for the candidate's switches and the sizes of size."""
+        sizes = self.size(candidate, scale)
+        key = (corner.name, *(sizes[name] for name in STAGE_KEYS))
+        if key not in self.nodes:
+            self.nodes[key] = lo_node_power(corner.tables, sizes, self.sizer.f0)
+        return {**self.nodes[key],
+                **lo_coupling_power(corner.passives, sizes, corner.tables.vdd, self.gate(candidate, corner),
+                                    self.lo["wiring"] * 1e-12, self.sizer.f0, self.sizer.mim_ratio[corner.name])}
 
 
 # the design file
@@ -709,22 +806,19 @@ def size(spec, corners):
     }
     predicted = predictions(sizer, chosen, sizes["tia"], unit)
     check(spec, predicted)
-    lo = LoSizer(spec, sizer, chosen)
-    sizes["lo"] = lo.size()
+    scale, sigma = sizer.lo.timing(chosen)
+    sizes["lo"] = sizer.lo.size(chosen)
     sizes["bias"] = bias_sizes(spec, typical, sizes["tia"], chosen.levels[typical.name])
     for corner in corners:
         figures = predicted[corner.name]
-        figures["lo_power_uw"] = lo.power(sizes["lo"], corner)
         figures["bias_power_uw"] = bias_power(sizer, corner, sizes["bias"], sizes["tia"], chosen.levels[corner.name],
                                               sizes["lo"]["vb"])
-        # the LO's and the bias cell's own estimates in place of their reserves; the sizer's closure
-        # still holds the reserves
-        figures["total_with_lo_uw"] = figures["power_uw"]["total"] - figures["power_uw"]["lo other"] \
-            - figures["power_uw"]["lo gates"] - figures["power_uw"]["bias"] \
-            + sum(figures["lo_power_uw"].values()) + sum(figures["bias_power_uw"].values())
-    predicted["tt"]["lo_iq_delay_sigma_ps"] = lo.iq_sigma * 1e12
-    predicted["tt"]["lo_iq_sigma_deg"] = 360 * sizer.f0 * lo.iq_sigma
-    predicted["tt"]["lo_timing_scale"] = lo.scale
+        # the bias cell's own estimate in place of its reserve, which the closure still holds
+        figures["total_with_lo_uw"] = figures["power_uw"]["total"] - figures["power_uw"]["bias"] \
+            + sum(figures["bias_power_uw"].values())
+    predicted["tt"]["lo_iq_delay_sigma_ps"] = sigma * 1e12
+    predicted["tt"]["lo_iq_sigma_deg"] = 360 * sizer.f0 * sigma
+    predicted["tt"]["lo_timing_scale"] = scale
     return rounded(sizes), rounded(predicted, 4)
 
 
@@ -816,6 +910,7 @@ def predictions(sizer, chosen, tia, unit):
             "switch_turn_on_v": switch_turn_on(sizer.spec, corner, chosen.levels[name]),
             "nf_db": noise.get(name),
             "power_uw": power[name],
+            "lo_power_uw": sizer.lo.power(chosen, corner),
             # what a bench that feeds each half the design's current draws
             "tia_power_at_design_current_uw": 4 * chosen.current * corner.tables.vdd * 1e6,
         }
@@ -866,11 +961,8 @@ def report(predicted):
                        ("rsw_ohm", "Rsw with wiring (ohm)"), ("r_bb_ohm", "R_BB (ohm)"), ("gm_ms", "Gm (mS)"),
                        ("gm_rf_min", "Gm RF_min"), ("level_v", "baseband level (V)")):
         rows.append([label, *(f"{predicted[name][key]:.3g}" if key in predicted[name] else "" for name in names)])
-    for block in ("tia", "lo gates", "lo other", "bias", "total"):
+    for block in ("tia", "lo", "bias", "total"):
         rows.append([f"power, {block} (uW)", *(f"{predicted[name]['power_uw'][block]:.1f}" for name in names)])
-    if all("lo_power_uw" in predicted[name] for name in names):
-        rows.append(["LO estimate, all stages (uW)",
-                     *(f"{sum(predicted[name]['lo_power_uw'].values()):.1f}" for name in names)])
     if all("bias_power_uw" in predicted[name] for name in names):
         rows.append(["bias estimate, all branches (uW)",
                      *(f"{sum(predicted[name]['bias_power_uw'].values()):.1f}" for name in names)])

@@ -14,7 +14,7 @@ PATCH = ROOT / "tests" / "faults" / "gating_nfet_min.patch"
 DESIGN = ROOT / "tests" / "cases" / "design_lo.json"
 
 
-def test_cut_gating_nfet_overlaps_at_tt(tmp_path):
+def test_cut_driver_nfet_overlaps_at_tt(tmp_path):
     # the planted fault, applied to a copy, must turn the gap of lo0 into lo1 negative
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "jerboa", copy / "jerboa")
@@ -26,7 +26,8 @@ def test_cut_gating_nfet_overlaps_at_tt(tmp_path):
                               env={"PYTHONPATH": str(copy), "PATH": "/usr/bin:/bin"}, check=True)
     written.write_text(finished.stdout)
     sizes, kit = design.load(DESIGN), pdk.Kit()
-    assert "W=0.42" in finished.stdout and finished.stdout != WRITERS[CELL](sizes, kit)
+    cut = [line for line in finished.stdout.splitlines() if line.startswith("XNDRIVER0 ")]
+    assert len(cut) == 1 and " W=0.42 nf=1" in cut[0] and finished.stdout != WRITERS[CELL](sizes, kit)
     corner = next(corner for corner in devices.corners() if corner.name == "tt")
     entry = record(kit, corner, tmp_path / "tt", finished.stdout, WRITERS["jerboa_mixer"](sizes, kit), sizes["lo"],
                    corner_files(kit)["tt"])

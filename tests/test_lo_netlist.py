@@ -6,9 +6,9 @@ import numpy as np
 import pytest
 
 from conftest import altered
-from jerboa import DesignError, benches, design, devices, pdk, read_toml, spice
+from jerboa import DesignError, benches, design, devices, pdk, read_toml, sizer, spice
 from jerboa.layout.capacitor import mim_size
-from jerboa.netlist import KEEPER_WIDTH, RESISTORS, WIDEST_FINGER, WRITERS, number
+from jerboa.netlist import LO_DATA, RESISTORS, WIDEST_FINGER, WRITERS, number
 from test_tia_netlist import corner_files, instances, kit_subcircuits, of_model
 
 CASES = Path(__file__).parent / "cases"
@@ -37,31 +37,40 @@ PUMP_DUTY = (0.40, 0.60)
 ANTIPHASE_LIMIT = 10 / 360
 # the spacing of successive rising edges against the LO period
 FREQUENCY_LIMIT = 0.01
-# levels of d0 to d3 over VDD at the start, and the gates' share of the lo swing at the start
-DIVIDER_START = (0, 0, 1, 1)
+# latch levels over VDD as the divider holds them just before clk_p first rises, with lo3 ending
+# its pulse, and the gates' share of the lo swing at the start
+DIVIDER_START = {"a": 1, "b": 1, "c": 0, "e": 0}
 COUPLING = 0.85
 NOMINAL_DUTY = 0.25
 RECORD = "record.txt"
-# the data inverter that enables lo_k, and the buffered clock that gates it
-DATA = {phase: f"d{(phase + 3) % 4}_inverted" for phase in PHASES}
-GATING = {phase: f"clock_{'np'[phase % 2]}" for phase in PHASES}
-# Setup and hold of every NOR's data against its gating clock, so that both edges of each pulse
+# the data that enables lo_k, and the clock that gates it
+DATA = {phase: f"data{phase}" for phase in PHASES}
+GATING = {phase: f"clock_{'iq'[phase % 2]}" for phase in PHASES}
+# Setup and hold of every NAND's data against its gating clock, so that both edges of each pulse
 # come from the clock with room for the latches' mismatch and for wiring after extraction
 TIMING_MARGIN = 25e-12
+# our own target for the gap at every corner (doc/lo.rst), over the lo_gap row's limit
+GAP_TARGET = 15e-12
+# a start-up run settles this many LO periods and records this many
+START_SETTLING = 10
+START_RECORDED = 4
+START_STEPS = 256
+# how far from a quarter period a phase may rise after the one before within the start-up runs,
+# whose gates have not settled yet
+MODE_LIMIT = 30 / 360
 VECTORS = [*(f"v(lo{phase})" for phase in PHASES), "v(pump_p)", "v(pump_n)", "i(vdd)", "i(vclkp)", "i(vclkn)",
            *(f"v(xlo.{node})" for node in sorted({*DATA.values(), *GATING.values()}))]
 
-# devices per stage, by instance name; driver_stages inverters per phase
+# devices per stage, by instance name
 STAGES = {
-    "clock": (r"X[NP]CLOCK_[PN][12]$", 8),
-    "couple": (r"X[NP]COUPLE_[PN]$", 4),
-    "divider": (r"X[NP](LATCH|HOLD)[0-3]_(DATA|CLOCK)$", 32),
+    "clock": (r"X[NP]CLOCK_[IQ]$", 4),
+    "divider": (r"X[NP](LATCH_[AB]|FOLLOW_[CE])_(DATA|CLOCK)$", 16),
     "data": (r"X[NP]DATA[0-3]$", 8),
-    "gating": (r"X(PNOR[0-3]_(SUPPLY|OUTPUT)|NNOR[0-3]|GATE[0-3])$", 16),
+    "gating": (r"X[NP]GATE[0-3]_(CLOCK|DATA)$", 16),
+    "drivers": (r"X[NP]DRIVER[0-3]$", 8),
     "coupling": (r"X(CC|RB)[0-3]$", 8),
-    "pump": (r"X[NP]PUMP[0-3]_[12]$", 12),
+    "pump": (r"X[NP]PUMP_[PN][12]$", 8),
 }
-DRIVERS = r"X[NP]DRIVER[0-3]_\d+$"
 
 
 @pytest.fixture(scope="module")
@@ -112,17 +121,14 @@ def test_every_instance_is_a_kit_subcircuit(netlist, kit):
     assert not re.search(r"\bm\s*=", netlist, re.I)
 
 
-def test_device_counts_per_stage(netlist, sized):
+def test_device_counts_per_stage(netlist):
     found = instances(netlist)
-    stages = sized["lo"]["driver_stages"]
     counted = 0
     for stage, (pattern, count) in STAGES.items():
         members = [name for name, *_ in found if re.match(pattern, name, re.I)]
         assert len(members) == count, stage
         counted += count
-    drivers = [name for name, *_ in found if re.match(DRIVERS, name, re.I)]
-    assert len(drivers) == 4 * 2 * stages
-    assert counted + len(drivers) == len(found)
+    assert counted == len(found)
     assert len(of_model(found, MIM)) == 4 and len(of_model(found, XHIGH)) == 4
     assert len(of_model(found, NFET)) == len(of_model(found, PFET)) == (len(found) - 8) // 2
 
@@ -151,52 +157,51 @@ def clocked_inverter(found, name, output):
 
 def test_clock_input(netlist):
     found = by_name(instances(netlist))
-    for side, other in (("p", "n"), ("n", "p")):
-        chain = {f"clock_{side}1": (f"clk_{side}", f"clk_{side}_inverted"),
-                 f"clock_{side}2": (f"clk_{side}_inverted", f"clock_{side}"),
-                 f"couple_{side}": (f"clock_{other}", f"clock_{side}")}
-        for name, (source, drain) in chain.items():
-            assert found[f"xn{name}"][:2] == ([drain, source, "vss", "vss"], NFET.lower()), name
-            assert found[f"xp{name}"][:2] == ([drain, source, "vdd", "vdd"], PFET.lower()), name
-        assert sorted(nodes[1] for nodes, _, _ in found.values() if nodes[0] == f"clock_{side}") == \
-            sorted([f"clk_{side}_inverted", f"clock_{other}"] * 2)
+    for name, pin, clock, phases in (("clock_i", "clk_n", "clock_i", (0, 2)), ("clock_q", "clk_p", "clock_q", (1, 3))):
+        assert found[f"xn{name}"][:2] == ([clock, pin, "vss", "vss"], NFET.lower()), name
+        assert found[f"xp{name}"][:2] == ([clock, pin, "vdd", "vdd"], PFET.lower()), name
+        # each gating clock reaches the clock devices of its two NANDs and nothing else
+        assert sorted(name for name, (nodes, _, _) in found.items() if clock in nodes[1:]) == \
+            sorted(f"x{kind}gate{phase}_clock" for phase in phases for kind in "np")
+    # the pins drive their clock inverters and one clocked device of each latch
+    for pin in ("clk_p", "clk_n"):
+        driven = sorted(name for name, (nodes, _, _) in found.items() if nodes[1] == pin)
+        assert len(driven) == 6 and len([name for name in driven if name.endswith("_clock")]) == 4, driven
 
 
 def test_divider_latches(netlist):
     found = by_name(instances(netlist))
-    for phase in PHASES:
-        clock, clock_bar = ("clock_p", "clock_n") if phase % 2 == 0 else ("clock_n", "clock_p")
-        # transparent while its clock is high, it takes NOT d(k+1)
-        assert clocked_inverter(found, f"latch{phase}", f"d{phase}") == (f"d{(phase + 1) % 4}", clock, clock_bar)
-        # holding, it keeps NOT d(k+2), its complement
-        assert clocked_inverter(found, f"hold{phase}", f"d{phase}") == (f"d{(phase + 2) % 4}", clock_bar, clock)
+    # the loop: a takes NOT b while clk_p is high, b takes NOT data1 while clk_n is high
+    assert clocked_inverter(found, "latch_a", "a") == ("b", "clk_p", "clk_n")
+    assert clocked_inverter(found, "latch_b", "b") == ("data1", "clk_n", "clk_p")
+    assert inverter_input(found, "data1") == "a"
+    # the followers read the loop, and nothing in the loop reads them, so the divider has one mode
+    assert clocked_inverter(found, "follow_c", "c") == ("a", "clk_n", "clk_p")
+    assert clocked_inverter(found, "follow_e", "e") == ("c", "clk_p", "clk_n")
+    readers = {node: sorted(name for name, (nodes, _, _) in found.items() if nodes[1] == node) for node in ("c", "e")}
+    assert readers == {"c": ["xndata0", "xnfollow_e_data", "xpdata0", "xpfollow_e_data"],
+                       "e": ["xndata3", "xpdata3"]}
 
 
-def test_each_phase_from_its_gate_back_to_the_divider(netlist, sized):
-    sizes = sized["lo"]
+def test_each_phase_from_its_gate_back_to_the_divider(netlist):
     found = by_name(instances(netlist))
     for phase in PHASES:
         # Cc from lo_k to g_k and Rb from g_k to vb
         assert found[f"xcc{phase}"][:2] == ([f"g{phase}", f"lo{phase}"], MIM.lower())
         assert found[f"xrb{phase}"][:2] == (["vb", f"g{phase}", "vss"], XHIGH.lower())
-        # the driver chain back to the NOR
-        net = f"lo{phase}"
-        for _ in range(sizes["driver_stages"]):
-            net = inverter_input(found, net)
-        assert net == f"nor{phase}"
-        # retimed: both edges from the gating clock, the data from d(k+3) through its inverter
-        clock, data = f"clock_{'np'[phase % 2]}", f"d{(phase + 3) % 4}_inverted"
-        pulldowns = {name: nodes for name, (nodes, model_name, _) in found.items()
-                     if model_name == NFET.lower() and nodes[0] == net}
-        assert pulldowns == {f"xgate{phase}": [net, clock, "vss", "vss"], f"xnnor{phase}": [net, data, "vss", "vss"]}
-        stack = found[f"xpnor{phase}_supply"][0][0]
-        assert found[f"xpnor{phase}_supply"][0] == [stack, data, "vdd", "vdd"]
-        pullups = [nodes for nodes, model_name, _ in found.values() if nodes[0] == net and model_name == PFET.lower()]
-        assert pullups == [[net, clock, stack, "vdd"]]
-        assert inverter_input(found, data) == f"d{(phase + 3) % 4}"
-    # the pump phases keep the sense of d0 and d2
-    for side, phase in (("p", 0), ("n", 2)):
-        assert inverter_input(found, inverter_input(found, f"pump_{side}")) == f"d{(phase + 2) % 4}_inverted"
+        net = inverter_input(found, f"lo{phase}")
+        assert net == f"nand{phase}"
+        # retimed: both edges from the gating clock, the data from a latch through its inverter
+        clock, data = GATING[phase], DATA[phase]
+        stack = found[f"xngate{phase}_clock"][0][2]
+        assert found[f"xngate{phase}_clock"][0] == [net, clock, stack, "vss"]
+        assert found[f"xngate{phase}_data"][0] == [stack, data, "vss", "vss"]
+        pullups = sorted(nodes for nodes, model_name, _ in found.values() if nodes[0] == net and model_name == PFET.lower())
+        assert pullups == sorted([[net, clock, "vdd", "vdd"], [net, data, "vdd", "vdd"]])
+        assert inverter_input(found, data) == LO_DATA[phase]
+    # the pump phases, pump_p = NOT b and pump_n = b
+    for side, source in (("p", "data2"), ("n", "data0")):
+        assert inverter_input(found, inverter_input(found, f"pump_{side}")) == source
 
 
 def test_sizes(netlist, sized, kit):
@@ -204,25 +209,26 @@ def test_sizes(netlist, sized, kit):
     found = by_name(instances(netlist))
     side = number(mim_size(sizes["cc"] * 1000, kit))
     wanted = {}
+
+    def both(name, stage):
+        for kind, key in (("n", "nfet"), ("p", "pfet")):
+            wanted[f"x{kind}{name}"] = fet_size(sizes[f"{stage}_{key}_width"], sizes[f"{key}_length"])
+
     for phase in PHASES:
         wanted[f"xcc{phase}"] = {"w": side, "l": side}
         wanted[f"xrb{phase}"] = {"w": number(sizes["rb_width"]), "l": number(sizes["rb_length"])}
-        wanted[f"xgate{phase}"] = wanted[f"xnnor{phase}"] = fet_size(sizes["nor_nfet_width"], sizes["nfet_length"])
-        wanted[f"xpnor{phase}_supply"] = wanted[f"xpnor{phase}_output"] = fet_size(sizes["nor_pfet_width"],
-                                                                                  sizes["pfet_length"])
-        for kind, key in (("n", "nfet"), ("p", "pfet")):
-            length = sizes[f"{key}_length"]
-            for stage in range(sizes["driver_stages"]):
-                wanted[f"x{kind}driver{phase}_{stage + 1}"] = fet_size(
-                    sizes[f"driver_{key}_width"] * sizes["driver_taper"] ** stage, length)
-            for part in ("data", "clock"):
-                wanted[f"x{kind}latch{phase}_{part}"] = fet_size(sizes[f"latch_{key}_width"], length)
-                wanted[f"x{kind}hold{phase}_{part}"] = fet_size(KEEPER_WIDTH, length)
-    for name, (_, model_name, _) in found.items():
-        stage = re.match(r"x[np](clock|couple|pump|data)", name)
-        if stage:
-            key = "nfet" if model_name == NFET.lower() else "pfet"
-            wanted[name] = fet_size(sizes[f"{stage.group(1)}_{key}_width"], sizes[f"{key}_length"])
+        both(f"gate{phase}_clock", "nand_clock")
+        both(f"gate{phase}_data", "nand_data")
+        both(f"driver{phase}", "driver")
+        both(f"data{phase}", "data_q" if phase % 2 else "data_i")
+    for name, stage in (("latch_a", "latch"), ("latch_b", "latch"), ("follow_c", "follower"), ("follow_e", "follower")):
+        for part in ("data", "clock"):
+            both(f"{name}_{part}", stage)
+    for name in ("clock_i", "clock_q"):
+        both(name, "clock")
+    for side in ("p", "n"):
+        both(f"pump_{side}1", "pump_input")
+        both(f"pump_{side}2", "pump")
     assert set(wanted) == set(found)
     for name, parameters in wanted.items():
         assert found[name][2] == parameters, name
@@ -237,10 +243,9 @@ def changed(sized, **sizes):
 @pytest.mark.parametrize("sizes, message", [
     ({"pfet_length": 0.34}, "under the 0.35 um"),
     ({"nfet_length": 0.14}, "under the 0.15 um"),
-    ({"couple_nfet_width": 0.41}, "couple_nfet: a finger of 0.410 um"),
+    ({"follower_nfet_width": 0.41}, "follower_nfet: a finger of 0.410 um"),
     ({"rb_width": 0.34}, "rb_width of 0.34 um"),
     ({"cc": 0.001}, "narrower than capm.1"),
-    ({"driver_stages": 3}, "positive even count"),
 ])
 def test_writer_refuses_sizes_past_the_kit(sized, kit, sizes, message):
     with pytest.raises(DesignError, match=message):
@@ -248,23 +253,15 @@ def test_writer_refuses_sizes_past_the_kit(sized, kit, sizes, message):
 
 
 def test_writer_takes_sizes_at_the_kit_limits(sized, kit):
-    limits = {"pfet_length": 0.35, "nfet_length": 0.15, "couple_nfet_width": 0.42, "rb_width": 0.35}
+    limits = {"pfet_length": 0.35, "nfet_length": 0.15, "follower_nfet_width": 0.42, "rb_width": 0.35}
     assert f".ends {CELL}" in WRITERS[CELL](changed(sized, **limits), kit)
 
 
-def test_tapered_widths_round_to_whole_fingers(sized, kit):
-    found = by_name(instances(WRITERS[CELL](changed(sized, driver_nfet_width=1.0, driver_taper=3.3), kit)))
-    assert found["xndriver0_2"][2] == {"l": "0.15", "w": "3.3", "nf": "1"}
-    # 1.0 times 3.3 times 3.3 is 10.89 um, three fingers of 3.63 um
-    found = by_name(instances(WRITERS[CELL](changed(sized, driver_nfet_width=1.0, driver_taper=3.3,
-                                                    driver_stages=4), kit)))
-    assert found["xndriver0_3"][2] == {"l": "0.15", "w": "10.89", "nf": "3"}
-    assert found["xndriver0_4"][2] == {"l": "0.15", "w": "35.92", "nf": "8"}
-
-
-def test_odd_driver_stages_fail_at_load():
-    with pytest.raises(DesignError, match="driver_stages must be even"):
-        design.load(CASES / "lo_netlist_odd_stages.json")
+def test_wide_devices_split_into_whole_fingers(sized, kit):
+    found = by_name(instances(WRITERS[CELL](changed(sized, driver_nfet_width=5.0, driver_pfet_width=10.89), kit)))
+    assert found["xndriver0"][2] == {"l": "0.15", "w": "5", "nf": "1"}
+    # 10.89 um is three fingers of 3.63 um
+    assert found["xpdriver0"][2] == {"l": "0.35", "w": "10.89", "nf": "3"}
 
 
 def test_design_without_lo(kit):
@@ -278,23 +275,24 @@ def test_design_without_lo(kit):
 def start_levels(vdd, vb, start=DIVIDER_START):
     """.ic of the divider and the switch gates.
 
-    The divider starts in the state that it holds just before clock_p first rises, away from
-    its metastable point. Rb (Cc + Cg) is several LO periods, so each gate starts where its
-    steady swing would put it with lo_k at its starting level, rather than at Vb.
+    The divider starts in the state that it holds just before clk_p first rises. Rb (Cc + Cg) is
+    several LO periods, so each gate starts where its steady swing would put it with lo_k at its
+    starting level, rather than at Vb. Only lo3, whose data is a, may be high then.
     """
-    levels = {f"xlo.d{phase}": level * vdd for phase, level in enumerate(start)}
+    levels = {f"xlo.{node}": level * vdd for node, level in start.items()}
     for phase in PHASES:
-        high = not (start[(phase + 1) % 4] or start[(phase + 2) % 4])
+        high = phase == 3 and bool(start["a"])
         levels[f"g{phase}"] = vb + COUPLING * (int(high) - NOMINAL_DUTY) * vdd
     return ".ic " + " ".join(f"v({node})={level:.6g}" for node, level in levels.items())
 
 
-def deck(kit, corner, extra, sizes, start=DIVIDER_START, library=None, ramp=None):
+def deck(kit, corner, extra, sizes, start=DIVIDER_START, library=None, ramp=None,
+         settling=SETTLING, recorded=RECORDED, steps=STEPS, levels=None):
     vdd = number(corner.vdd)
     clock = PERIOD / 2
     # 50% at VDD/2: the plateau is half a clock period less one edge
     plateau = clock / 2 - EDGE
-    step = PERIOD / STEPS
+    step = PERIOD / steps
     lines = [f"* {CELL} bench at {corner.name}", library or kit.corner_library(corner.process)]
     lines += [f".include {path}" for path in extra]
     lines += [
@@ -309,8 +307,8 @@ def deck(kit, corner, extra, sizes, start=DIVIDER_START, library=None, ramp=None
         *(f"vbb{phase} bb{phase} 0 dc {BASEBAND}" for phase in PHASES),
         f"xlo clk_p clk_n vb g0 g1 g2 g3 lo0 lo1 lo2 lo3 pump_p pump_n vdd 0 {CELL}",
         "xmixer rf g0 g1 g2 g3 bb0 bb1 bb2 bb3 0 jerboa_mixer",
-        start_levels(corner.vdd, sizes["vb"], start) if start else "",
-        f".tran {step:.9g} {(SETTLING + RECORDED) * PERIOD:.9g} {SETTLING * PERIOD:.9g} {step:.9g}",
+        levels or (start_levels(corner.vdd, sizes["vb"], start) if start else ""),
+        f".tran {step:.9g} {(settling + recorded) * PERIOD:.9g} {settling * PERIOD:.9g} {step:.9g}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -342,11 +340,12 @@ def toggles(rising, falling, start, stop):
     """
     if rising.size == 0 or falling.size == 0:
         raise DesignError("the wave does not toggle")
+    recorded = round((stop - start) / PERIOD)
     first = rising[0] - np.floor((rising[0] - start) / PERIOD) * PERIOD
-    bounds = first - PERIOD / 2 + PERIOD * np.arange(RECORDED + 1)
+    bounds = first - PERIOD / 2 + PERIOD * np.arange(recorded + 1)
     bounds = bounds[(bounds >= start) & (bounds <= stop)]
-    if bounds.size < RECORDED:
-        raise DesignError(f"the record holds {bounds.size - 1} whole periods, not {RECORDED - 1}")
+    if bounds.size < recorded:
+        raise DesignError(f"the record holds {bounds.size - 1} whole periods, not {recorded - 1}")
     ups, _ = np.histogram(rising, bounds)
     downs, _ = np.histogram(falling, bounds)
     if np.any(ups != 1) or np.any(downs != 1):
@@ -393,17 +392,17 @@ def setup_and_hold(lo_rising, data, clock):
     """Setup and hold of one phase's data at each of its pulses, as two arrays in s.
 
     data and clock are the rising and falling crossings of the data inverter and of the gating
-    clock. Setup runs from the data inverter's fall, which lets the NOR's supply pfet conduct, to
-    the clock's fall that starts the pulse. Hold runs from the clock's rise that ends the pulse to
-    the data inverter's rise. A negative figure means that the data, not the clock, set that edge.
+    clock. Setup runs from the data's rise, which lets the NAND's data nfet conduct, to the
+    clock's rise that starts the pulse. Hold runs from the clock's fall that ends the pulse to the
+    data's fall. A negative figure means that the data, not the clock, set that edge.
     """
     (data_rising, data_falling), (clock_rising, clock_falling) = data, clock
     setups, holds = [], []
     for rise in lo_rising:
-        enabled, started = data_falling[data_falling <= rise], clock_falling[clock_falling <= rise]
+        enabled, started = data_rising[data_rising <= rise], clock_rising[clock_rising <= rise]
         if enabled.size == 0 or started.size == 0:
             continue
-        released, ended = data_rising[data_rising > enabled[-1]], clock_rising[clock_rising > started[-1]]
+        released, ended = data_falling[data_falling > enabled[-1]], clock_falling[clock_falling > started[-1]]
         if released.size == 0 or ended.size == 0:
             continue
         setups.append(started[-1] - enabled[-1])
@@ -646,12 +645,12 @@ def test_limits_just_past():
 
 
 def pulse_edges(setup, hold, pulses=RECORDED):
-    """Crossings of lo_k, its data inverter and its gating clock, for a given setup and hold in s."""
-    clock_falling = (np.arange(pulses) + 0.3) * PERIOD
-    clock_rising = clock_falling + PERIOD / 4
-    lo_rising = clock_falling + 60e-12
-    data_falling = clock_falling - setup
-    data_rising = clock_rising + hold
+    """Crossings of lo_k, its data and its gating clock, for a given setup and hold in s."""
+    clock_rising = (np.arange(pulses) + 0.3) * PERIOD
+    clock_falling = clock_rising + PERIOD / 4
+    lo_rising = clock_rising + 60e-12
+    data_rising = clock_rising - setup
+    data_falling = clock_falling + hold
     return lo_rising, (data_rising, data_falling), (clock_rising, clock_falling)
 
 
@@ -664,7 +663,7 @@ def test_setup_and_hold_of_made_up_edges(setup, hold):
 def test_setup_and_hold_need_the_edges():
     lo_rising, data, clock = pulse_edges(30e-12, 80e-12)
     with pytest.raises(DesignError, match="only 0 pulses"):
-        setup_and_hold(lo_rising, (data[0], data[1][:0]), clock)
+        setup_and_hold(lo_rising, (data[0][:0], data[1]), clock)
 
 
 @pytest.mark.parametrize("short", [0, 1])
@@ -707,8 +706,8 @@ def test_start_levels():
     text = start_levels(1.0, 0.86)
     assert text.startswith(".ic ")
     levels = dict(item.split("=") for item in text.split()[1:])
-    assert [float(levels[f"v(xlo.d{phase})"]) for phase in PHASES] == [0, 0, 1, 1]
-    # with clock_p low and d2 high, lo3 alone starts high
+    assert {node: float(levels[f"v(xlo.{node})"]) for node in DIVIDER_START} == {"a": 1, "b": 1, "c": 0, "e": 0}
+    # with clk_p low and a high, lo3 alone starts high
     assert float(levels["v(g3)"]) == pytest.approx(0.86 + COUPLING * 0.75)
     assert [float(levels[f"v(g{phase})"]) for phase in range(3)] == pytest.approx([0.86 - COUPLING * 0.25] * 3)
 
@@ -739,6 +738,14 @@ def test_no_overlap(simulated, corner):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
+def test_gap_meets_our_target(simulated, corner):
+    start, stop, edges = edges_at(simulated, corner)
+    least = min(float(np.min(gaps(edges[f"lo{phase}"][1], edges[f"lo{(phase + 1) % 4}"][0], start, stop)))
+                for phase in PHASES)
+    assert least >= GAP_TARGET, f"the least gap is {least * 1e12:.1f} ps, under {GAP_TARGET * 1e12:.0f} ps"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
 def test_data_settles_within_its_clock(simulated, corner):
     entry = simulated[corner]
     check_timing(timing_of(entry["time"], entry["columns"], entry["corner"].vdd))
@@ -764,46 +771,110 @@ def test_report(simulated, tmp_path_factory):
         assert entry["supply"] > 0 and all(value > 0 for value in entry["clock"].values())
 
 
-# known failing cases of the design review of the retimed LO (doc/design_review.rst)
+# the sizer's estimate of the LO's power, without wiring, as the bench has none, against the bench;
+# it leaves out short-circuit current, which grows at the hot corners
+ESTIMATE_TOLERANCE = 0.10
+
+
+def test_sizer_estimate_within_ten_percent_of_the_bench(simulated, sized, kit):
+    corners = sizer.load_corners(kit)
+    big = sizer.Sizer(sizer.load_specification(), corners)
+    for corner in corners:
+        entry = simulated[corner.name]
+        found = figures(entry["time"], entry["columns"], entry["corner"].vdd)
+        bench = found["supply"] + sum(found["clock"].values())
+        gate = sized["mixer"]["switch_width"] * big.per_um(corner, "gate", BASEBAND)
+        estimate = sum(sizer.lo_estimate(corner.tables, corner.passives, sized["lo"], gate, 0.0, benches.LO,
+                                         big.mim_ratio[corner.name]).values()) * 1e-6
+        assert abs(estimate / bench - 1) <= ESTIMATE_TOLERANCE, \
+            f"{corner.name}: estimate {estimate * 1e6:.1f} uW against the bench's {bench * 1e6:.1f} uW"
+
+
+# start-up, and the known failing case of the design review (doc/design_review.rst)
 
 def divides(entry):
     start, stop = entry["time"][0], entry["time"][-1]
     edges = edges_of(entry["time"], entry["columns"], entry["corner"].vdd)
     duties = {phase: toggles(*edges[f"lo{phase}"], start, stop) for phase in PHASES}
     assert outside(duties, *DUTY) == {}
+    for phase in PHASES:
+        check_mode(delays(edges[f"lo{phase}"][0], edges[f"lo{(phase - 1) % 4}"][0]), phase)
+
+
+def check_mode(spacing, phase):
+    """Fails unless each rise lies within MODE_LIMIT of a quarter period after the phase before's.
+
+    A wrong mode puts two phases together or half a period apart.
+    """
+    worst = float(np.max(np.abs(spacing / PERIOD - 0.25)))
+    if worst > MODE_LIMIT:
+        raise DesignError(f"lo{phase} rises {worst * 360:.1f} degrees off a quarter period after lo{(phase - 1) % 4}")
+
+
+def test_mode_limit_just_past():
+    check_mode(np.array([0.25, 0.25 + 0.99 * MODE_LIMIT, 0.25 - 0.99 * MODE_LIMIT]) * PERIOD, 1)
+    for past in (0.25 + 1.01 * MODE_LIMIT, 0.25 - 1.01 * MODE_LIMIT):
+        with pytest.raises(DesignError, match="lo1 rises 30.3 degrees"):
+            check_mode(np.array([0.25, past]) * PERIOD, 1)
 
 
 def corner_named(name):
     return next(corner for corner in devices.corners() if corner.name == name)
 
 
-@pytest.mark.xfail(strict=True, reason="miss:lo:divider_mode, the divider holds d0 = d2 and d1 = d3 for ever")
-def test_divider_leaves_its_wrong_mode(sized, kit, tmp_path):
-    corner = corner_named("tt")
-    divides(record(kit, corner, tmp_path, WRITERS[CELL](sized, kit), WRITERS["jerboa_mixer"](sized, kit), sized["lo"],
-                   corner_files(kit)["tt"], start=(1, 0, 1, 0)))
+def stored_states():
+    """Every level of the four latch nodes."""
+    return [dict(zip(DIVIDER_START, levels)) for levels in np.ndindex(*(2,) * len(DIVIDER_START))]
+
+
+def short_record(kit, corner, folder, sized, **options):
+    return record(kit, corner, folder, WRITERS[CELL](sized, kit), WRITERS["jerboa_mixer"](sized, kit), sized["lo"],
+                  corner_files(kit)[corner.name], settling=START_SETTLING, recorded=START_RECORDED,
+                  steps=START_STEPS, **options)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_divider_leaves_its_wrong_mode(sized, kit, tmp_path, corner):
+    # The first divider could hold d0 = d2 for ever. This one has a single loop, so every level
+    # its four latch nodes can hold, those with a complement equal to its partner included, must
+    # lead to the four phases in turn within a few periods.
+    corner = corner_named(corner)
+    states = stored_states()
+    assert len(states) == 16
+
+    # The gates start at the level they hold between their pulses, so that Rb (Cc + Cg) of ten
+    # periods does not still move the edges at the end of the settling.
+    low = sized["lo"]["vb"] - COUPLING * NOMINAL_DUTY * corner.vdd
+    gates = " ".join(f"v(g{phase})={low:.6g}" for phase in PHASES)
+
+    def run(index):
+        levels = " ".join(f"v(xlo.{node})={level * corner.vdd:g}" for node, level in states[index].items())
+        return short_record(kit, corner, tmp_path / f"state{index}", sized, start=None,
+                            levels=f".ic {levels} {gates}")
+
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        found = list(pool.map(run, range(len(states))))
+    for state, entry in zip(states, found):
+        try:
+            divides(entry)
+        except (AssertionError, DesignError) as failure:
+            raise AssertionError(f"from {state}: {failure}") from None
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_divider_starts_on_a_ramped_supply(sized, kit, tmp_path, corner):
+    # the supply rises over 5 LO periods from 0 V, inside the settling, with no initial state forced on
+    # the divider
+    divides(short_record(kit, corner_named(corner), tmp_path, sized, start=None, ramp=5 * PERIOD))
 
 
 # the ngspice library's device subcircuits carry m on their .subckt lines
 OTHER_LIBRARY_WARNING = r"^Warning: m=xx on \.subckt line will override multiplier m hierarchy!$"
 
 
-@pytest.mark.xfail(strict=True, reason="miss:lo:model_library, no LO pulse reaches VDD/2 at ss_cold on the "
-                                       "kit's libs.tech/ngspice models")
 def test_lo_runs_at_ss_cold_on_the_other_model_library(sized, kit, tmp_path):
     # the kit's second library of the same devices, at its ss section with typical resistors and capacitors
     corner = corner_named("ss_cold")
     library = f".lib {kit.tech / 'ngspice' / 'sky130.lib.spice'} ss"
     divides(record(kit, corner, tmp_path, WRITERS[CELL](sized, kit), WRITERS["jerboa_mixer"](sized, kit), sized["lo"],
                    [], library=library, allowed=[OTHER_LIBRARY_WARNING]))
-
-
-@pytest.mark.xfail(strict=True, reason="miss:lo:divider_mode, on a supply ramp the divider falls into its "
-                                       "wrong mode, lo1 and lo3 pulsing on every clock period")
-def test_divider_starts_on_a_ramped_supply(sized, kit, tmp_path):
-    # the supply rises over 5 LO periods from 0 V, inside the settling, with no initial state forced on
-    # the divider
-    corner = corner_named("tt")
-    divides(record(kit, corner, tmp_path, WRITERS[CELL](sized, kit), WRITERS["jerboa_mixer"](sized, kit), sized["lo"],
-                   corner_files(kit)["tt"], start=None, ramp=5 * PERIOD))
-

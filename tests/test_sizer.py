@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -81,6 +82,20 @@ def test_power_closes_at_the_worst_corner(sized):
     assert tia["ff_hot"] > 1.3 * tia["tt"]
 
 
+def test_power_closure_holds_the_lo_estimate(sized):
+    # the LO's own estimate at every corner in place of its reserve
+    record, _ = sized
+    reserve = tomllib.loads(SPECIFICATION.read_text())["reserve"]
+    assert set(reserve) == {"bias_uw"}
+    for corner, figures in record["predicted"].items():
+        power = figures["power_uw"]
+        assert set(power) == {"tia", "lo", "bias", "total"}, corner
+        assert power["lo"] == pytest.approx(sum(figures["lo_power_uw"].values()), abs=0.1), corner
+        assert power["total"] == pytest.approx(power["tia"] + power["lo"] + power["bias"], abs=0.1), corner
+        assert figures["total_with_lo_uw"] == pytest.approx(
+            power["total"] - power["bias"] + sum(figures["bias_power_uw"].values()), abs=0.1), corner
+
+
 # the same inputs give the same file
 
 def test_same_specification_same_design(tmp_path):
@@ -93,16 +108,61 @@ def test_same_specification_same_design(tmp_path):
 
 # margins out of reach
 
-def test_power_margin_just_past_reach(tmp_path, capsys):
+@pytest.fixture(scope="module")
+def narrowed_design(tmp_path_factory):
+    """The sizer's design for the specification of one current and one switch width."""
+    folder = tmp_path_factory.mktemp("narrowed")
+    out = folder / "design.json"
+    assert run(narrowed(folder), out) == 0
+    return json.loads(out.read_text())
+
+
+def test_power_margin_just_past_reach(tmp_path, capsys, narrowed_design):
     out = tmp_path / "design.json"
-    assert run(narrowed(tmp_path), out) == 0
-    best = max(figures["power_uw"]["total"] for figures in json.loads(out.read_text())["predicted"].values())
-    capsys.readouterr()
-    out.unlink()
+    best = max(figures["power_uw"]["total"] for figures in narrowed_design["predicted"].values())
     assert run(narrowed(tmp_path, "tight.toml", margins__power_uw=round(best - 0.5, 1)), out) == 2
     error = capsys.readouterr().err
     assert "row power" in error and f"{best:.1f} uW" in error
     assert not out.exists() and not list(tmp_path.glob(".*partial*"))
+
+
+def test_power_row_names_the_total_with_the_lo(tmp_path, capsys, narrowed_design):
+    predicted = narrowed_design["predicted"]
+    worst = max(predicted, key=lambda corner: predicted[corner]["power_uw"]["total"])
+    power = predicted[worst]["power_uw"]
+    lo = sum(predicted[worst]["lo_power_uw"].values())
+    out = tmp_path / "design.json"
+    assert run(narrowed(tmp_path, "tiny.toml", margins__power_uw=50.0), out) == 2
+    error = capsys.readouterr().err
+    found = re.search(r"row power: the least worst-corner power is ([0-9.]+) uW at (\w+), ([0-9.]+) uW of it "
+                      r"the LO's estimate, past the margin of 50.0 uW", error)
+    assert found, error
+    assert found[2] == worst
+    assert float(found[1]) == pytest.approx(power["tia"] + lo + power["bias"], abs=0.2)
+    assert float(found[3]) == pytest.approx(lo, abs=0.2)
+    # the LO's estimate, not the 110 uW reserve of the first closure
+    assert float(found[3]) > 120
+    assert not out.exists()
+
+
+def test_tight_lo_sigma_grows_the_power_past_the_margin(tmp_path, capsys, narrowed_design):
+    # the closure takes the LO with its timing stages scaled for the candidate
+    lo = max(sum(figures["lo_power_uw"].values()) for figures in narrowed_design["predicted"].values())
+    out = tmp_path / "design.json"
+    assert run(narrowed(tmp_path, lo__delay_sigma=2.0), out) == 2
+    found = re.search(r"row power: .* ([0-9.]+) uW of it the LO's estimate", capsys.readouterr().err)
+    assert found and float(found[1]) > 1.5 * lo
+    assert not out.exists()
+
+
+def test_lo_out_of_reach_in_the_search(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(sizer.LoSizer, "delay_sigma", lambda self, sizes, load: 10e-12)
+    out = tmp_path / "design.json"
+    assert run(narrowed(tmp_path), out) == 2
+    error = capsys.readouterr().err
+    assert "no sizing within the noise margin has an LO that can be sized" in error
+    assert f"after {sizer.SIGMA_ROUNDS} rounds of scaling" in error
+    assert not out.exists()
 
 
 def test_gain_margin_past_reach(tmp_path, capsys):
@@ -173,6 +233,8 @@ def test_missing_and_garbled_specifications(tmp_path, capsys):
     ({"signal__band": [440.0, 450.0]}, "band must hold"),
     ({"tia__coupling": 1.0}, "between 0 and 1"),
     ({"bias__core_ratio": 4.5}, "[bias] core_ratio must be a whole number"),
+    ({"reserve__lo_uw": 110.0}, "unknown key(s) in [reserve]: lo_uw"),
+    ({"lo__driver_stages": 2}, "unknown key(s) in [lo]: driver_stages"),
 ])
 def test_specification_values_refused(tmp_path, capsys, change, message):
     out = tmp_path / "design.json"
@@ -249,9 +311,13 @@ def test_comparison_needs_every_corner(sized, tmp_path):
 # the LO's timing stages
 
 @pytest.fixture(scope="module")
-def lo_setting():
+def corners():
+    return sizer.load_corners(pdk.Kit())
+
+
+@pytest.fixture(scope="module")
+def lo_setting(corners):
     spec = sizer.load_specification()
-    corners = sizer.load_corners(__import__("jerboa").pdk.Kit())
     chosen = type("Chosen", (), {"switch_width": 20.0, "levels": {corner.name: 0.55 for corner in corners}})()
     return spec, sizer.Sizer(spec, corners), chosen
 
@@ -270,31 +336,121 @@ def test_default_lo_meets_its_delay_sigma(sized):
     for stage in sizer.TIMING_STAGES:
         assert lo[f"{stage}_nfet_width"] == pytest.approx(spec["lo"][f"{stage}_nfet_width"] * figures["lo_timing_scale"],
                                                           abs=1e-3)
-    assert lo["latch_nfet_width"] == spec["lo"]["latch_nfet_width"]
+    for stage in ("latch", "follower", "data_i", "data_q", "pump_input", "pump"):
+        assert lo[f"{stage}_nfet_width"] == spec["lo"][f"{stage}_nfet_width"], stage
 
 
 def test_lo_timing_stages_grow_for_a_tighter_sigma(lo_setting):
     spec, big, chosen = lo_setting
-    loose = sizer.LoSizer(with_lo(spec, delay_sigma=10.0), big, chosen)
-    sizes = loose.size()
-    assert loose.scale == 1.0 and sizes["driver_pfet_width"] == spec["lo"]["driver_pfet_width"]
-    tight = sizer.LoSizer(with_lo(spec, delay_sigma=0.8 * loose.iq_sigma * 1e12), big, chosen)
-    grown = tight.size()
-    # about 1 / 0.8^2 of the area, and the sigma just under its target
-    assert 1.4 <= tight.scale <= 1.8
-    assert tight.iq_sigma <= 0.8 * loose.iq_sigma < 1.1 * tight.iq_sigma
-    assert grown["nor_nfet_width"] == pytest.approx(spec["lo"]["nor_nfet_width"] * tight.scale, abs=1e-3)
-    assert grown["data_nfet_width"] == spec["lo"]["data_nfet_width"]
+    loose = sizer.LoSizer(with_lo(spec, delay_sigma=10.0), big)
+    sizes = loose.size(chosen)
+    scale, sigma = loose.timing(chosen)
+    assert scale == 1.0 and sizes["driver_pfet_width"] == spec["lo"]["driver_pfet_width"]
+    target = 0.8 * sigma
+    tight = sizer.LoSizer(with_lo(spec, delay_sigma=target * 1e12), big)
+    grown = tight.size(chosen)
+    grown_scale, grown_sigma = tight.timing(chosen)
+    # The drivers' load stays, so the sigma falls faster than the square root of the area: at
+    # most 1 / 0.8^2 of the area, and the least step of scale whose sigma is under the target.
+    assert 1.0 < grown_scale <= math.ceil(1 / 0.8 ** 2 / sizer.SCALE_STEP) * sizer.SCALE_STEP
+    assert grown_sigma <= target
+    assert tight.delay_sigma(tight.scaled(grown_scale - sizer.SCALE_STEP), tight.load(chosen, big.typical)) > target
+    for stage in sizer.TIMING_STAGES:
+        for kind in ("nfet", "pfet"):
+            key = f"{stage}_{kind}_width"
+            assert grown[key] == pytest.approx(spec["lo"][key] * grown_scale, abs=1e-3), key
+    for stage in ("latch", "follower", "data_i", "data_q", "pump_input", "pump"):
+        assert grown[f"{stage}_pfet_width"] == spec["lo"][f"{stage}_pfet_width"], stage
+    # Cc, Rb and Vb follow the switches, not the timing stages
+    for key in ("cc", "rb_length", "vb"):
+        assert grown[key] == sizes[key], key
 
 
 def test_lo_sigma_out_of_reach_fails(lo_setting, monkeypatch):
     spec, big, chosen = lo_setting
-    lo = sizer.LoSizer(spec, big, chosen)
+    lo = sizer.LoSizer(spec, big)
     # a sigma that no area moves
-    monkeypatch.setattr(lo, "delay_sigma", lambda sizes: 10e-12)
+    tried = []
+
+    def stuck(sizes, load):
+        tried.append(sizes["driver_nfet_width"])
+        return 10e-12
+
+    monkeypatch.setattr(lo, "delay_sigma", stuck)
     with pytest.raises(DesignError, match=f"after {sizer.SIGMA_ROUNDS} rounds of scaling"):
-        lo.size()
-    assert lo.scale > 1
+        lo.timing(chosen)
+    assert len(tried) == sizer.SIGMA_ROUNDS and tried == sorted(tried) and tried[-1] > tried[0]
+
+
+def test_search_takes_the_least_power_with_the_lo(tmp_path, corners):
+    spec = sizer.load_specification(narrowed(tmp_path, tia__currents=[17.0, 18.0, 1.0],
+                                             mixer__switch_widths=[20.0, 25.0, 5.0]))
+    big = sizer.Sizer(spec, corners)
+    chosen = big.search()
+    powers = {}
+    for current in spec["tia"]["currents"]:
+        for width in spec["mixer"]["switch_widths"]:
+            candidate = big.with_gain(big.candidate(current * 1e-6, width), solved=False)
+            if max(big.noise_figures(candidate).values()) <= spec["margins"]["nf_db"]:
+                powers[current, width] = big.worst_power(candidate)[0]
+                # the unscaled timing stages are a floor under the power
+                assert big.worst_power(candidate, lo_scale=1.0)[0] <= powers[current, width] + 1e-9
+    assert len(powers) >= 2
+    assert (round(chosen.current * 1e6, 6), chosen.switch_width) == min(powers, key=powers.get)
+
+
+# the LO's power estimate
+
+def test_lo_estimate_of_the_design_file_matches_the_closure(sized, lo_setting):
+    record, _ = sized
+    _, big, _ = lo_setting
+    wiring = big.spec["lo"]["wiring"] * 1e-12
+    for corner in big.corners:
+        figures = record["predicted"][corner.name]
+        gate = record["mixer"]["switch_width"] * big.per_um(corner, "gate", figures["level_v"])
+        found = sizer.lo_estimate(corner.tables, corner.passives, record["lo"], gate, wiring, big.f0,
+                                  big.mim_ratio[corner.name])
+        assert set(found) == set(figures["lo_power_uw"]), corner.name
+        for block, value in figures["lo_power_uw"].items():
+            assert found[block] == pytest.approx(value, rel=2e-3, abs=0.01), (corner.name, block)
+
+
+def test_lo_estimate_wiring_and_garbled_sizes(sized, lo_setting):
+    record, _ = sized
+    _, big, _ = lo_setting
+    tt = big.typical
+    gate, wiring, frequency = 20e-15, 30e-15, 433e6
+    bare = sizer.lo_estimate(tt.tables, tt.passives, record["lo"], gate, 0.0, frequency)
+    wired = sizer.lo_estimate(tt.tables, tt.passives, record["lo"], gate, wiring, frequency)
+    assert sum(wired.values()) - sum(bare.values()) == pytest.approx(
+        4 * wiring * tt.tables.vdd ** 2 * frequency * 1e6, rel=1e-9)
+    assert {block: value for block, value in wired.items() if block != "gates"} == \
+        {block: value for block, value in bare.items() if block != "gates"}
+    for change, message in (({"latch_nfet_width": "0.6"}, "latch_nfet_width must be a number"),
+                            ({"cc": -0.1}, "cc must be positive"),
+                            ({"rb_length": math.nan}, "rb_length must be finite")):
+        with pytest.raises(DesignError, match=re.escape(message)):
+            sizer.lo_estimate(tt.tables, tt.passives, {**record["lo"], **change}, gate, 0.0, frequency)
+    missing = {key: value for key, value in record["lo"].items() if key != "pump_pfet_width"}
+    with pytest.raises(DesignError, match="lack pump_pfet_width"):
+        sizer.lo_estimate(tt.tables, tt.passives, missing, gate, 0.0, frequency)
+    with pytest.raises(DesignError, match="driver capacitance must not be negative"):
+        sizer.lo_estimate(tt.tables, tt.passives, record["lo"], gate, -1e-15, frequency)
+
+
+def test_lo_clock_inputs_by_hand(sized, lo_setting):
+    # Each pin drives its clock inverter and one clocked device of each of the four latches. By
+    # hand we take each device's Cgg at VDD/2 from the tables; the estimate adds the Miller
+    # charge of the gate-drain capacitance on top, so it may read higher by a part, never twice.
+    record, _ = sized
+    _, big, _ = lo_setting
+    lo, tables = record["lo"], big.typical.tables
+    vdd = tables.vdd
+    per_pin = sum(lo[f"{stage}_{kind}_width"] * tables.lookup(kind, "cgg", lo[f"{kind}_length"], vdd / 2, vdd / 2)
+                  for stage in ("clock", "latch", "follower") for kind in ("nfet", "pfet"))
+    hand = 2 * per_pin * vdd ** 2 * 2 * big.f0 * 1e6
+    row = record["predicted"]["tt"]["lo_power_uw"]["clock inputs"]
+    assert hand < row < 1.5 * hand
 
 
 # the switches' turn-on level

@@ -9,7 +9,7 @@ The package `jerboa` reads a design file, writes SPICE netlists from jinja2 temp
 | cell | contents | state |
 |---|---|---|
 | `jerboa_mixer` | four nfet_01v8_lvt switches on one rf node, a MIM capacitor on each baseband node, the rf MIM units and a substrate guard ring | clean in DRC and LVS, extracted with RC |
-| `jerboa_lo` | clock inputs, a C2MOS divide-by-two, data inverters, NOR gating retimed by the 2xLO clock, drivers, Cc and Rb to the switch gates, and the pump phases | schematic netlist; no layout yet |
+| `jerboa_lo` | one clock inverter per pin, a two-latch C2MOS divide-by-two with follower latches, data inverters, NAND gating retimed by the 2xLO clock, one driver per phase, Cc and Rb to the switch gates, and the pump phases | schematic netlist; no layout yet |
 | `jerboa_tia` | two complementary inverter halves with Cp, the pfet bias resistors, the 3-bit feedback arrays with their bypass switches and three level shifters to VBOOST | schematic netlist; no layout yet |
 | `jerboa_bias` | a constant-gm reference with start-up that biases the TIA pfets, a replica of the TIA input with the Vb divider, and the VBOOST doubler with a regulated shunt clamp | schematic netlist; no layout yet |
 | `jerboa_rx` | the front end composed from the four cells above and the mixer | schematic netlist |
@@ -44,7 +44,7 @@ make check    # installs, runs the tests, builds from source, runs signoff
 | `make model-example` | the worked example of doc/model.rst, from the model and the tables |
 | `make check-guard` | our guard-ring check on the built mixer |
 | `make budgets` | seconds of each check and CPU time of the whole `signoff run` of `make check`, from its report |
-| `make study-lo-sizes` | the LO power and mismatch study of doc/lo.rst, about 40 minutes on 8 cores |
+| `make study-lo-candidates` | the LO candidates of doc/lo.rst through one procedure, about 25 minutes on 8 cores |
 | `make study-clock-power` | the clock-input power study of doc/design_review.rst |
 | `make clean` | removes build/ |
 
