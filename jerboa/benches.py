@@ -381,6 +381,31 @@ def lo_figures(time, columns, vdd):
     }
 
 
+def setup_and_hold(lo_rising, data, clock, data_high=True, clock_rising=True, pulses=LO_PERIODS):
+    """Setup and hold of one phase's data at each of its pulses, as two arrays in s.
+
+    data and clock are the rising and falling crossings of the data node and of the gating clock.
+    Setup runs from the data reaching its active level to the clock edge that starts the pulse,
+    hold from the clock edge that ends the pulse to the data leaving its active level. A negative
+    figure means that the data, not the clock, set that edge of the pulse.
+    """
+    enabling, releasing = data if data_high else data[::-1]
+    starting, ending = clock if clock_rising else clock[::-1]
+    setups, holds = [], []
+    for rise in lo_rising:
+        enabled, started = enabling[enabling <= rise], starting[starting <= rise]
+        if enabled.size == 0 or started.size == 0:
+            continue
+        released, ended = releasing[releasing > enabled[-1]], ending[ending > started[-1]]
+        if released.size == 0 or ended.size == 0:
+            continue
+        setups.append(started[-1] - enabled[-1])
+        holds.append(released[0] - ended[0])
+    if len(setups) < pulses - 2:
+        raise DesignError(f"only {len(setups)} pulses have their data and clock edges in the record")
+    return np.array(setups), np.array(holds)
+
+
 def lo_report(folder, vdd):
     """The lines that the lo bench's post-script prints, from the record in folder."""
     where = f"the lo bench in {folder}"

@@ -541,8 +541,8 @@ def lo_stages(sizes):
     """Every stage of jerboa_lo as an inverter, and the timing path from a clock pin to lo_k.
 
     A C2MOS latch's stacks are each taken as one device of half the width, and the NAND's
-    two series nfets as one device of their series width. In the path the clock inverter
-    drives the clock inputs of two NANDs.
+    two series nfets as one device of their series width. In the path the clock inverter sees
+    the clock input of one NAND, though it drives two, so its sigma reads a little low.
     """
     def inverter(nfet, pfet):
         return model.Inverter((nfet, sizes["nfet_length"]), (pfet, sizes["pfet_length"]))

@@ -123,7 +123,7 @@ def pulse_edges(setup, hold, data_high, clock_rising):
 @pytest.mark.parametrize("clock_rising", [True, False])
 @pytest.mark.parametrize("setup, hold", [(0.1e-12, 0.1e-12), (-0.1e-12, -0.1e-12), (30e-12, -0.1e-12)])
 def test_setup_and_hold_of_made_up_edges(setup, hold, data_high, clock_rising):
-    setups, holds = study.setup_and_hold(*pulse_edges(setup, hold, data_high, clock_rising), data_high, clock_rising)
+    setups, holds = benches.setup_and_hold(*pulse_edges(setup, hold, data_high, clock_rising), data_high, clock_rising)
     assert setups.size == PULSES
     assert setups == pytest.approx(setup, abs=1e-16) and holds == pytest.approx(hold, abs=1e-16)
 
@@ -131,16 +131,16 @@ def test_setup_and_hold_of_made_up_edges(setup, hold, data_high, clock_rising):
 def test_setup_and_hold_take_the_sense():
     # read with the wrong sense, the data of the pulse before sets up this one
     lo_rising, data, clock = pulse_edges(30e-12, 80e-12, True, True)
-    setups, _ = study.setup_and_hold(lo_rising, data, clock, False, True)
+    setups, _ = benches.setup_and_hold(lo_rising, data, clock, False, True)
     assert setups == pytest.approx(0.75 * PERIOD - 80e-12, abs=1e-16)
-    setups, _ = study.setup_and_hold(lo_rising, data, clock, True, False)
+    setups, _ = benches.setup_and_hold(lo_rising, data, clock, True, False)
     assert setups == pytest.approx(-0.75 * PERIOD + 30e-12, abs=1e-16)
 
 
 def test_setup_and_hold_need_the_edges():
     lo_rising, data, clock = pulse_edges(30e-12, 80e-12, True, True)
     with pytest.raises(DesignError, match="only 0 pulses"):
-        study.setup_and_hold(lo_rising, (data[0][:0], data[1]), clock, True, True)
+        benches.setup_and_hold(lo_rising, (data[0][:0], data[1]), clock, True, True)
 
 
 def test_timing_of_waves():

@@ -389,27 +389,8 @@ def delays(rising, rising_before):
 
 
 def setup_and_hold(lo_rising, data, clock):
-    """Setup and hold of one phase's data at each of its pulses, as two arrays in s.
-
-    data and clock are the rising and falling crossings of the data inverter and of the gating
-    clock. Setup runs from the data's rise, which lets the NAND's data nfet conduct, to the
-    clock's rise that starts the pulse. Hold runs from the clock's fall that ends the pulse to the
-    data's fall. A negative figure means that the data, not the clock, set that edge.
-    """
-    (data_rising, data_falling), (clock_rising, clock_falling) = data, clock
-    setups, holds = [], []
-    for rise in lo_rising:
-        enabled, started = data_rising[data_rising <= rise], clock_rising[clock_rising <= rise]
-        if enabled.size == 0 or started.size == 0:
-            continue
-        released, ended = data_falling[data_falling > enabled[-1]], clock_falling[clock_falling > started[-1]]
-        if released.size == 0 or ended.size == 0:
-            continue
-        setups.append(started[-1] - enabled[-1])
-        holds.append(released[0] - ended[0])
-    if len(setups) < RECORDED - 2:
-        raise DesignError(f"only {len(setups)} pulses have their data and clock edges in the record")
-    return np.array(setups), np.array(holds)
+    """Setup and hold of one phase's data at each pulse: the data high and the clock rising start it."""
+    return benches.setup_and_hold(lo_rising, data, clock, pulses=RECORDED)
 
 
 def check_timing(found):

@@ -143,31 +143,6 @@ def check_netlist(path, nodes=()):
 
 # setup and hold
 
-def setup_and_hold(lo_rising, data, clock, data_high, clock_rising, pulses=benches.LO_PERIODS):
-    """Setup and hold of one phase's data at each of its pulses, as two arrays in s.
-
-    data and clock are the rising and falling crossings of the data node and of the gating clock.
-    Setup runs from the data reaching its active level to the clock edge that starts the pulse,
-    hold from the clock edge that ends the pulse to the data leaving its active level. A negative
-    figure means that the data, not the clock, set that edge of the pulse.
-    """
-    enabling, releasing = data if data_high else data[::-1]
-    starting, ending = clock if clock_rising else clock[::-1]
-    setups, holds = [], []
-    for rise in lo_rising:
-        enabled, started = enabling[enabling <= rise], starting[starting <= rise]
-        if enabled.size == 0 or started.size == 0:
-            continue
-        released, ended = releasing[releasing > enabled[-1]], ending[ending > started[-1]]
-        if released.size == 0 or ended.size == 0:
-            continue
-        setups.append(started[-1] - enabled[-1])
-        holds.append(released[0] - ended[0])
-    if len(setups) < pulses - 2:
-        raise DesignError(f"only {len(setups)} pulses have their data and clock edges in the record")
-    return np.array(setups), np.array(holds)
-
-
 def timing_of(candidate, time, columns, vdd):
     """Least setup and hold over the phases, in ps, with the phase of each."""
     found = {}
@@ -175,7 +150,7 @@ def timing_of(candidate, time, columns, vdd):
         lo_rising, _ = benches.crossings(time, columns[f"v(lo{phase})"], vdd / 2)
         edges = [benches.crossings(time, columns[f"v(xlo.{node})"], vdd / 2) for node in (data, clock)]
         try:
-            setups, holds = setup_and_hold(lo_rising, *edges, candidate.data_high, candidate.clock_rising)
+            setups, holds = benches.setup_and_hold(lo_rising, *edges, candidate.data_high, candidate.clock_rising)
         except DesignError as error:
             raise DesignError(f"lo{phase}: {error}") from None
         found[phase] = (float(np.min(setups)) * 1e12, float(np.min(holds)) * 1e12)
