@@ -91,7 +91,11 @@ each corner's run took 17.1 to 20.9 s of ngspice's analysis time, and the five
 took 25 s of wall time side by side. The 30 samples at tt through
 ``signoff sim ... --samples 30 -j 8`` took 9.8 CPU minutes of analysis time and
 87 s of wall time. On the commit that added the bench, with the first gating,
-the figures were 20.7 to 25.8 s a run and 10.4 CPU minutes.
+the figures were 20.7 to 25.8 s a run and 10.4 CPU minutes. The NAND LO's run
+at tt took 16.8 s of analysis time alone on the machine, on the commit that
+brought it. Its other runs that day shared the machine with up to twenty
+processes and took 92 to 98 s a corner, and 1126 s for the 30 samples and the
+nominal run of the study, so they say little about the cell.
 
 Bias bench and the front-end preview
 ------------------------------------
@@ -152,6 +156,9 @@ Whole runs
    * - ``.ci/run``, 8 cores, clean clone of 0c4e4b1
      - 18 min 20 s
      - 25 min
+   * - ``.ci/run``, 8 cores, clean clone of 085d53c
+     - 17 min 54 s
+     - 25 min
 
 At e538b4f the pytest suite took 69 s on 8 cores and 80 s on two. At 36e7948,
 with the equation model's tests and their ngspice benches, it took 86 s on 8
@@ -167,7 +174,8 @@ day the unchanged lo bench at ss_cold took 24.6 s and the path bench 151 to 168
 s a corner, against 17.1 to 20.9 s and 68 to 79 s in the runs above, so the
 machine ran slower that day. The standard-threshold pfets of the TIA's level
 shifters cost 9% of the path bench's time at tt: 132.5 s against 121.5 s with
-lvt pfets, side by side.
+lvt pfets, side by side. At 085d53c, with the NAND LO's start-up runs from
+every stored state and from a ramp at the five corners, it took 867 s in CI.
 tests/test_devices.py alone took 24 s on 8 cores in the working tree of that
 commit, most of it in its second simulations and the repeated mismatch run.
 
