@@ -110,9 +110,11 @@ Clock input
 ~~~~~~~~~~~
 
 Each pulse takes both edges from one pin, so a duty error of a clock that
-stays the complement of the other moves no pulse centre. A skew between
-clk_p and clk_n moves the I pulses against the Q pulses directly, about
-0.16 degrees per picosecond at 433 MHz. See the study below for the figures.
+stays the complement of the other widens the pulses of one pair and narrows
+those of the other without moving their 50% centres, yet the fundamentals
+still move. A skew between clk_p and clk_n moves the I pulses against the Q
+pulses directly. The study below gives both figures, and the design review
+the effect of unequal edges (doc/design_review.rst, findings 25 and 26).
 
 The study of candidates
 -----------------------
@@ -201,11 +203,12 @@ is an earlier sizing of the NAND LO, with latches of 0.8/1.6 um, followers of
 0.6/1.2 um, data inverters of one size and the pump's first stage at 1.0/2.0 um,
 taken from the exploration before the design review. nand_follower_kept is the
 sizer's netlist after the review, run through the same script with a listing of
-that line alone, and its figures are those of the sections below. The retimed NOR LO runs from the
-state that its bench forced on its divider, and from a ramp it fails at every
-corner in its wrong mode. The NAND gating with inverter chains for the
-complements is cheaper but its data arrive after the clock at ss_cold, and the
-pulses overlap at fs_hot. Transmission gates that pass the clock onto the lo
+that line alone, and its figures are those of the sections below.
+
+The retimed NOR LO runs from the state that its bench forced on its divider,
+and from a ramp it fails at every corner in its wrong mode. The NAND gating
+with inverter chains for the complements is cheaper, but its data arrive after
+the clock at ss_cold, and its pulses overlap at tt, ff_hot and fs_hot. Transmission gates that pass the clock onto the lo
 nets are the cheapest, but their latch nodes drive the gates' controls
 directly and settle too late at the cold corners. Only the NAND LO with
 follower latches passes every part of the procedure, at about 40% of the
@@ -214,9 +217,9 @@ three stages where it passed five. The sizes after the review cost 9 uW at tt
 and ff_hot over the earlier sizing.
 
 A duty error of the differential clock moves the I/Q error of the NAND LO by
-about 0.78 degrees for 2%, as much as that of the retimed NOR LO, because the
-pulses rise more slowly than they fall and the fundamental of a wider pulse
-lags its centre. A skew of 5 ps moves it by 0.8 degrees. Against the iq_phase
+about 0.78 degrees for 2%, as much as that of the retimed NOR LO. We take the
+cause to be that the pulses rise more slowly than they fall, so that a wider
+pulse's fundamental no longer sits at its 50% centre; we did not test it. A skew of 5 ps moves it by 0.8 degrees. Against the iq_phase
 row, which leaves about 1 degree beside the mismatch, the clock should hold its
 duty within 2% and its skew within 5 ps at the pins.
 
