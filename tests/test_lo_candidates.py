@@ -259,14 +259,22 @@ def test_post_figures(tmp_path):
     log = tmp_path / "post.log"
     with pytest.raises(DesignError, match="no post.log"):
         study.post_figures(log)
-    log.write_text("jerboa: error: lo1 crosses VDD/2 rising 40 and falling 40 times in 20 LO periods\n")
-    with pytest.raises(DesignError, match="printed no gap: jerboa: error: lo1 crosses"):
-        study.post_figures(log)
-    log.write_text("")
-    with pytest.raises(DesignError, match="printed no gap: nothing"):
-        study.post_figures(log)
     log.write_text("gap_ps = 31.4\nduty_pct_0 = 23.6\npower_uw = 351.2\n")
     assert study.post_figures(log) == {"gap_ps": 31.4, "duty_pct_0": 23.6, "power_uw": 351.2}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("jerboa: error: lo1 crosses VDD/2 rising 40 and falling 40 times in 20 LO periods\n",
+     "printed no gap: jerboa: error: lo1 crosses"),
+    ("", "printed no gap: nothing"),
+    ("duty_pct_0 = 23.6\npower_uw = 351.2\n", "printed no gap: duty_pct_0"),
+    ("gap_ps = 31.4\nduty_pct_0 = 23.6 ps\n", "cannot be read"),
+])
+def test_post_without_a_gap_fails(tmp_path, text, message):
+    log = tmp_path / "post.log"
+    log.write_text(text)
+    with pytest.raises(DesignError, match=message):
+        study.post_figures(log)
 
 
 def test_derived_run_needs_the_deck(tmp_path):

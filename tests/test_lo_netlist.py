@@ -272,6 +272,11 @@ def test_design_without_lo(kit):
 
 # bench
 
+def gate_level(vdd, vb, high):
+    """A switch gate's level in its steady swing while its lo net is high or low."""
+    return vb + COUPLING * (int(high) - NOMINAL_DUTY) * vdd
+
+
 def start_levels(vdd, vb, start=DIVIDER_START):
     """.ic of the divider and the switch gates.
 
@@ -282,7 +287,7 @@ def start_levels(vdd, vb, start=DIVIDER_START):
     levels = {f"xlo.{node}": level * vdd for node, level in start.items()}
     for phase in PHASES:
         high = phase == 3 and bool(start["a"])
-        levels[f"g{phase}"] = vb + COUPLING * (int(high) - NOMINAL_DUTY) * vdd
+        levels[f"g{phase}"] = gate_level(vdd, vb, high)
     return ".ic " + " ".join(f"v({node})={level:.6g}" for node, level in levels.items())
 
 
@@ -452,6 +457,12 @@ def check_gap(found):
         raise DesignError(f"lo{phase} falls {-gap * 1e12:.1f} ps after lo{(phase + 1) % 4} rises")
 
 
+def least_gaps(edges, start, stop):
+    """The least gap of each phase into the next over the record, by phase in s."""
+    return {phase: float(np.min(gaps(edges[f"lo{phase}"][1], edges[f"lo{(phase + 1) % 4}"][0], start, stop)))
+            for phase in PHASES}
+
+
 def check_antiphase(skew):
     """Fails if pump_n rises further than ANTIPHASE_LIMIT from half a period after pump_p."""
     worst = float(np.max(np.abs(skew)))
@@ -463,11 +474,10 @@ def figures(time, columns, vdd):
     """The measured figures of one corner's record."""
     start, stop = time[0], time[-1]
     edges = edges_of(time, columns, vdd)
-    found = {"duty": {}, "gap": {}, "quarter": {}}
+    found = {"duty": {}, "gap": least_gaps(edges, start, stop), "quarter": {}}
     for phase in PHASES:
         rising, falling = edges[f"lo{phase}"]
         found["duty"][phase] = toggles(rising, falling, start, stop)
-        found["gap"][phase] = float(np.min(gaps(falling, edges[f"lo{(phase + 1) % 4}"][0], start, stop)))
         found["quarter"][phase] = delays(rising, edges[f"lo{(phase - 1) % 4}"][0]) / PERIOD
     found["pump_duty"] = {side: toggles(*edges[f"pump_{side}"], start, stop) for side in ("p", "n")}
     found["pump_skew"] = delays(edges["pump_n"][0], edges["pump_p"][0]) / PERIOD - 0.5
@@ -714,15 +724,13 @@ def test_phases_follow_by_a_quarter_period(simulated, corner):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_no_overlap(simulated, corner):
     start, stop, edges = edges_at(simulated, corner)
-    check_gap({phase: float(np.min(gaps(edges[f"lo{phase}"][1], edges[f"lo{(phase + 1) % 4}"][0], start, stop)))
-               for phase in PHASES})
+    check_gap(least_gaps(edges, start, stop))
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_gap_meets_our_target(simulated, corner):
     start, stop, edges = edges_at(simulated, corner)
-    least = min(float(np.min(gaps(edges[f"lo{phase}"][1], edges[f"lo{(phase + 1) % 4}"][0], start, stop)))
-                for phase in PHASES)
+    least = min(least_gaps(edges, start, stop).values())
     assert least >= GAP_TARGET, f"the least gap is {least * 1e12:.1f} ps, under {GAP_TARGET * 1e12:.0f} ps"
 
 
@@ -825,7 +833,7 @@ def test_divider_leaves_its_wrong_mode(sized, kit, tmp_path, corner):
 
     # The gates start at the level they hold between their pulses, so that Rb (Cc + Cg) of ten
     # periods does not still move the edges at the end of the settling.
-    low = sized["lo"]["vb"] - COUPLING * NOMINAL_DUTY * corner.vdd
+    low = gate_level(corner.vdd, sized["lo"]["vb"], False)
     gates = " ".join(f"v(g{phase})={low:.6g}" for phase in PHASES)
 
     def run(index):

@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from jerboa import DesignError, benches, design, read_toml
-from jerboa.devices import LIMITS, corners
+from jerboa.devices import LIMITS, corners, read_printed
 from jerboa.spice import INIT
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -240,17 +240,12 @@ def post_figures(path):
     path = Path(path)
     if not path.is_file():
         raise DesignError(f"no post.log in {path.parent}")
-    figures = {}
-    for line in path.read_text().splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
+    said = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if not said or any(line.startswith("jerboa: error") for line in said):
+        raise DesignError(f"the lo post printed no gap: {' / '.join(said) or 'nothing'}")
+    figures = read_printed(path, f"the lo post in {path.parent}")
     if "gap_ps" not in figures or not math.isfinite(figures["gap_ps"]):
-        said = " / ".join(line.strip() for line in path.read_text().splitlines() if line.strip())
-        raise DesignError(f"the lo post printed no gap: {said or 'nothing'}")
+        raise DesignError(f"the lo post printed no gap: {' / '.join(said)}")
     return figures
 
 
