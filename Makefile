@@ -15,7 +15,7 @@ export OMP_NUM_THREADS := 1
 
 .PHONY: all install size sizer-report views bench-parameters tables plots model-example test check check-guard budgets study-clock-power study-mixer-sweep study-table-accuracy study-lo-candidates clean
 
-all: views
+all: views bench-parameters
 
 install: $(VENV)/.installed
 
@@ -59,11 +59,14 @@ test: install tables
 check-guard: views
 	$(RUN) -m jerboa.checks guard build/gds/$(CELL).gds $(CELL)
 
-# the .param files that the path, lo and bias benches include
+# the .param files that the benches of signoff/jerboa_rx.toml include
 bench-parameters: views
 	$(RUN) -m jerboa.benches parameters $(DESIGN) build/design/path.param
+	$(RUN) -m jerboa.benches rx-parameters $(DESIGN) build/design/rx.param
 	$(RUN) -m jerboa.benches lo-parameters $(DESIGN) build/design/lo.param
+	$(RUN) -m jerboa.benches lo-cell-parameters $(DESIGN) build/design/lo_cell.param
 	$(RUN) -m jerboa.benches bias-parameters $(DESIGN) build/design/bias.param
+	$(RUN) -m jerboa.benches path-gates $(DESIGN) --out build/design
 
 # bash's time of the whole run goes to a file, so that signoff's verdict stays the last line
 check: test bench-parameters
@@ -101,9 +104,30 @@ clean:
 path-corners: bench-parameters
 	benches/corners.sh $(PYTHON) path s11_db
 
+# The rx bench at tt beside the cells' own benches, written to tests/cases/front_end_check.txt for
+# the test that compares them. The path bench then runs with the gate waves of the lo bench and the
+# bias bench's TIA current; the bias bench and the path bench take about ten CPU minutes each.
+.PHONY: front-end-check
+front-end-check: bench-parameters
+	for bench in rx lo lo_cell bias; do \
+	    signoff sim signoff/jerboa_rx.toml $$bench --schematic --corner tt -j 1 --out build/signoff/check_$$bench \
+	        > build/check_$$bench.log 2>&1 & \
+	done; wait
+	$(RUN) -m jerboa.benches path-gates $(DESIGN) --lo build/signoff/check_lo/spec/lo/tt \
+	    --bias build/signoff/check_bias/spec/bias/tt --out build/design
+	signoff sim signoff/jerboa_rx.toml path_gates --schematic --corner tt -j 1 --out build/signoff/check_path_gates \
+	    > build/check_path_gates.log 2>&1 || true
+	$(RUN) -m jerboa.benches front-end-check --rx build/signoff/check_rx/spec/rx/tt \
+	    --lo-cell build/signoff/check_lo_cell/spec/lo_cell/tt --bias build/signoff/check_bias/spec/bias/tt \
+	    --path-gates build/signoff/check_path_gates/spec/path_gates/tt --out tests/cases/front_end_check.txt
+
+.PHONY: rx-corners
+rx-corners: bench-parameters
+	benches/corners.sh $(PYTHON) rx s11_db
+
 .PHONY: lo-corners
 lo-corners: bench-parameters
-	benches/corners.sh $(PYTHON) lo gap_ps
+	benches/corners.sh $(PYTHON) lo_cell gap_ps
 
 .PHONY: bias-corners
 # both starts run, and the target fails if either missed at a corner
@@ -118,4 +142,4 @@ bias-crossing:
 # the lo bench at ss, -40 C and 0.95 V, after lo-corners
 .PHONY: lo-crossing
 lo-crossing:
-	benches/crossing.sh $(PYTHON) lo ss_cold 0.95
+	benches/crossing.sh $(PYTHON) lo_cell ss_cold 0.95

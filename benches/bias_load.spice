@@ -2,11 +2,7 @@
 * benches/bias_off.spice, which set the supplies and the start. The code sources follow the bias
 * supply, so they drive no code switch above it while it ramps.
 .include $ROOT/build/design/bias.param
-xbias pump_in_p pump_in_n vbp vb vboost biasvdd 0 jerboa_bias
-* meters of the pump phases' current into the bias cell, whose charge the LO's pump inverters draw
-* from the LO's supply
-vpumpp pump_p pump_in_p 0
-vpumpn pump_n pump_in_n 0
+xbias pump_p pump_n vbp vb vboost biasvdd 0 jerboa_bias
 
 * the pump phases from jerboa_lo, on a steady supply of its own and driven by the 2xLO clock, so
 * that the pump sees the phases' real overlap and edges. The LO's power is not the bias cell's.
@@ -31,4 +27,4 @@ xreplican replica replica 0 0 sky130_fd_pr__nfet_01v8_lvt L={nfet_length} W={nfe
 xmixer rf g0 g1 g2 g3 rf rf rf rf 0 jerboa_mixer
 vrf rf 0 {level}
 
-.save v(vboost) v(vb) v(vbp) i(vbias) i(vtia) @m.xbias.xnreference.msky130_fd_pr__nfet_01v8_lvt[id] i(vpumpp) i(vpumpn) @m.xbias.xshunt.msky130_fd_pr__pfet_01v8_lvt[id]
+.save v(vboost) v(vb) v(vbp) i(vbias) i(vtia) @m.xbias.xnreference.msky130_fd_pr__nfet_01v8_lvt[id] @m.xlo.xppump_p2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xlo.xppump_n2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xshunt.msky130_fd_pr__pfet_01v8_lvt[id]

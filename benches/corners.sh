@@ -2,9 +2,8 @@
 # usage: corners.sh PYTHON BENCH FIGURE
 # Runs a bench on the schematics at every corner of the specification, in parallel with one
 # ngspice thread each, and collects each corner's figures and CPU time in build/BENCH/CORNER.txt.
-# signoff sim exits 1 while a row that the bench feeds is not measured (the lo_gap row names
-# jerboa_rx, which does not exist yet), so a corner stands on the figure FIGURE that its post
-# printed, not on that status.
+# signoff sim exits 1 while a row that the bench feeds is missed or not measured, so a corner
+# stands on the figure FIGURE that its post printed, not on that status.
 set -u
 python=$1 bench=$2 figure=$3
 corners=$(PYTHONPATH=. "$python" -c 'from jerboa.devices import corners; print(*(corner.name for corner in corners()))')

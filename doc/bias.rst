@@ -152,8 +152,12 @@ VBOOST's ripple there, the LO period after which VBOOST stays inside 1.4 to
 (within 2%) have all settled, the shunt's mean current and the cell's power.
 The power is VDD times the mean current of the cell's supply, which is net of
 what the shunt returns into VDD, plus the pump's drive, VDD times the charge
-that each pump phase delivers into its flying capacitor. The LO's pump
-inverters draw that charge from the LO's supply and take none back. The
+through the pull-up of each pump phase's last inverter, which the LO's supply
+gives. ngspice integrates both charges on its own steps (doc/rx.rst). Until
+the commit that added the benches of the whole front end, the drive was the
+mean of the current that each pump phase delivers into its flying capacitor,
+sampled at 16 points a period, which misses most of the charge of the phases'
+edges; the pump drive and power columns below were counted that way. The
 post-script fails when the reference carries under 1 uA, when VBOOST leaves
 the window in the last 50 periods, or when anything settles after the 1000 LO
 periods that the other benches allow for settling.
@@ -280,45 +284,13 @@ runs pass (see below).
 The whole front end
 -------------------
 
-``jerboa_rx`` composes ``jerboa_lo``, ``jerboa_mixer``, two ``jerboa_tia`` and
-``jerboa_bias`` with the ports of the plan, and names lo0 to lo3 and g0 to g3.
-benches/rx_preview.spice drives it with the path bench's source and tone, 1 MHz
-above the LO, and with the 2xLO clock at 866 MHz, so that the LO, VBOOST and
-Vb all come from the cells. ``signoff sim signoff/jerboa_rx.toml rx_preview
---schematic --corner tt`` ran it on the sizer's design of the commit that
-added the regulated clamp, for 965 s of ngspice's analysis time. On the commit
-that added the bias cell, with the diode clamp, it had taken 498 s. Its post-script
-takes S11 and the gains as the path bench does, and the power as VDD times the
-supply current plus VDD times the current each clock source delivers.
-
-.. list-table:: The composed front end at tt
-   :header-rows: 1
-
-   * - figure
-     - value
-   * - S11 at the tone (dB)
-     - -28.4
-   * - gain, I and Q (dB)
-     - 25.5, 25.5
-   * - baseband level (V)
-     - 0.548
-   * - power with the clock inputs (uW)
-     - 452.4
-   * - VBOOST (V)
-     - 1.542
-   * - Vb (V)
-     - 0.858
-
-S11 and the gain meet their rows at tt with the LO and the bias of the cells,
-and the power missed the 400 uW row with the retimed NOR LO, as that LO's own
-power predicted. The same command on the design with the NAND LO, for 1293 s
-of analysis time on a loaded machine, gave S11 of -18.7 dB, 25.8 dB of gain on
-I and Q, 251.5 uW with the clock inputs and VBOOST of 1.568 V. S11 moved from
--28.4 dB because Zin moved to 40.7 - j4.9 ohm. The NAND LO's pulses are
-22.6% wide at tt where the retimed NOR LO's were 23.6%, which we take as the
-likely cause but did not trace further. It meets the S11 row. VBOOST lies within 6 mV of the bias bench's at tt.
-This preview is not the rx bench, which is planned with the iq bench in item
-12.
+An rx preview, benches/rx_preview.spice, ran ``jerboa_rx`` at tt on earlier
+commits, with the path bench's source and tone and the LO, VBOOST and Vb from
+the cells. On the commit that added the regulated clamp it gave S11 of -28.4
+dB, 25.5 dB of gain and 452.4 uW with the retimed NOR LO, for 965 s of
+analysis time, and with the NAND LO -18.7 dB, 25.8 dB and 251.5 uW. The rx,
+lo and iq benches of doc/rx.rst replace it; they start near the running state
+and take VBOOST, Vb and the TIA current from the cells at every corner.
 
 With the NAND LO
 ~~~~~~~~~~~~~~~~
@@ -329,7 +301,11 @@ its pump phases from other nodes. ``signoff sim signoff/jerboa_rx.toml bias
 two corners with the least margin and at sf_cold, where its pump phases come
 closest to their duty limit. The same deck at ss_cold with the supply at
 0.95 V stands for ``make bias-crossing``, which copies the deck of the earlier
-run. The other corners and the all-off start were not run again.
+run. These four runs counted the pump's drive the earlier way. On the commit
+that added the benches of the whole front end, ``make front-end-check`` ran it
+at tt with the drive counted by charge: VBOOST 1.559 V, all settled by 872.8
+LO periods, a TIA half at 17.52 uA, 6.94 uW of pump drive and 21.1 uW in all.
+The other corners and the all-off start were not run again.
 
 .. list-table:: The ramp bench with the NAND LO
    :header-rows: 1

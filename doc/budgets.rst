@@ -107,9 +107,23 @@ cell that clocks the pump. On the commit that added the regulated clamp each
 run took 962 to 1217 s, with ten runs side by side on eight cores. The preview
 of ``jerboa_rx`` at tt took 498 s of analysis time for 1433 LO periods on the
 first commit and 965 s on the second, against the plan's 3 CPU minutes for one
-corner of the rx bench, so the rx bench will need a shorter settling or a short
-form. Part of that rise is the machine, which ran the unchanged path bench 1.6
+corner of the rx bench, so the rx bench starts near the running state instead
+(doc/rx.rst). Part of that rise is the machine, which ran the unchanged path bench 1.6
 to 1.8 times slower that day (below); we have not traced the rest.
+
+Benches of the whole front end
+------------------------------
+
+Every sign-off run simulates the rx bench at the five corners, the lo bench at
+the five corners and the iq bench for 30 samples at tt, all on the schematic,
+and the overlap fault runs the lo bench once more at the five corners in a
+copy of the project. ``make budgets`` reads ngspice's analysis time of each
+run from the whole run's folders and prints it against the plan's line, with
+the projection for the extracted netlist at 26 times the schematic's CPU time,
+the ratio of the plan's probe. The figures below come from the sign-off run of
+BUDGET_RUN.
+
+BUDGET_TABLE
 
 Whole runs
 ----------

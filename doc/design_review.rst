@@ -30,10 +30,11 @@ Review of the plan
        and from the all-off state at five corners (``make bias-corners``,
        doc/bias.rst). With a diode clamp VBOOST settled at 1.76 V at
        ss_cold. With the regulated clamp it settles at 1.448 to 1.606 V at
-       every corner from both starts. At ss, -40 C and 0.95 V the LO stops
-       and the pump with it (miss:bias:ss_cold_095). The rx preview at tt
-       takes VBOOST from the pump. The rx and model benches are planned in
-       items 12 and 14.
+       every corner from both starts. At ss, -40 C and 0.95 V the retimed NOR
+       LO stopped and the pump with it; the NAND LO runs there (doc/bias.rst).
+       The rx bench takes VBOOST from the pump at the five corners in every
+       sign-off run, 1.460 to 1.661 V, and fails when it leaves 1.4 to 1.7 V
+       or drifts (doc/rx.rst). The model bench is planned in item 14.
    * - 2
      - A trnoise NF from about 2 us of record has a bandwidth-time product
        near 2 and scatters by several dB between runs. The 3rd to 9th LO
@@ -43,7 +44,11 @@ Review of the plan
      - A noise bench on the composed extracted mixer and TIA with gate
        pulses from the lo bench, a step of at most 50 ps, B T of at least 50 in
        CI and 200 by make, and nf_check with switch 0 driven directly.
-     - planned in item 13
+     - planned in item 13. The rx bench shows the cost of the whole front
+       end: one IF period after 40 LO periods takes 1.5 to 3.8 CPU minutes a
+       corner on the schematic (doc/budgets.rst), so a trnoise run through
+       ``jerboa_rx`` with B T of 50 in a 1 MHz band, 50 us, would take about
+       2 CPU hours a corner before extraction.
    * - 3
      - The plan's bench costs add up to 145 to 211 CPU minutes, far past the
        60 minute limit of CI on 2 cores.
@@ -51,7 +56,9 @@ Review of the plan
      - NF at three corners, a short iq form, every code in one model deck, the
        2/pi^2 fault against committed results and recorded CPU times.
      - CPU times in doc/budgets.rst, read by ``make budgets`` in every CI run
-       from the one whole sign-off run (layout checks so far)
+       from the one whole sign-off run: the layout checks, and the rx, lo and
+       iq benches' CPU seconds a corner and a sample against the plan's
+       lines, with the projection for the extracted netlist
    * - 4
      - A minimum C2MOS divider loaded by two NOR inputs mis-divides, and small
        LO stages give about 1 degree sigma of I/Q error, so mean plus 3 sigma
@@ -114,8 +121,12 @@ Review of the plan
        layout fault, so the overlap fault cannot be caught.
      - serious
      - lo0 to lo3 and g0 to g3 labelled on metal in the top cell.
-     - planned in item 8. The mixer's g0 to g3 are labelled on met2
-       (tests/test_mixer_layout.py).
+     - The mixer's g0 to g3 are labelled on met2
+       (tests/test_mixer_layout.py). The lo and iq benches of ``jerboa_rx``
+       probe lo0 to lo3 and g0 to g3 as nets of the top cell, and the
+       [[fault]] entry gating_nfet_min turns lo_gap negative at four corners,
+       which signoff catches in every sign-off run (doc/rx.rst). The labels on
+       metal come with the LO layout in item 8.
    * - 9
      - A stopped, mis-dividing or runt LO leaves the smallest gap positive or
        empty, and lo_gap passes.
@@ -124,8 +135,12 @@ Review of the plan
        15 to 35% per phase.
      - tests/test_lo_bench.py with a stopped clock, a divide-by-four, a runt
        pulse, duties of 14, 15.5, 34.5 and 36%, a 400 MHz record and phases
-       out of order. The lo bench at five corners (``make lo-corners``,
-       doc/lo.rst). The crossing runs are planned in item 16.
+       out of order. signoff judges lo_gap on the lo bench of ``jerboa_rx`` at
+       five corners in every sign-off run, and the rx bench refuses a record in
+       which the LO does not divide (tests/test_rx_bench.py, doc/rx.rst). A
+       pulse over 35% now stands where the gaps show its overlap and is still
+       refused where they do not (test_wide_pulse_without_an_overlap_fails).
+       The crossing runs are planned in item 16.
    * - 10
      - Items 1, 4 and 7 of the first order of work were several times three
        hours each.
@@ -154,9 +169,12 @@ Second review of the plan
      - The rx bench counts each clock input as VDD times the average of the
        current its source delivers. The rule stands in the pending row of the
        power figure until the bench exists.
-     - ``make study-clock-power``. The lo bench counts each clock source as
-       VDD times the current it delivers, 17.6 uW for the two at tt
-       (doc/lo.rst). The rx bench is planned in item 12.
+     - ``make study-clock-power``. The rx and lo_cell benches count each
+       clock input as VDD times the net charge its source delivers over its
+       high halves, 12.9 uW a pin at tt, since ngspice's current rings from
+       step to step and neither a sampled mean nor a clipped one counts it
+       (doc/rx.rst). The rx bench gives 168.2 to 334.2 uW at the five corners
+       with the clock inputs.
 
 The study ``make study-clock-power`` drives 15 fF and the input of a clock
 inverter (pfet 8/0.35, nfet 4/0.15) from ideal 1.0 V sources at 866 MHz and

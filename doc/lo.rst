@@ -8,7 +8,7 @@ straight from the pins, and two follower latches give the data of the four
 phases. Each pulse is the NAND of its gating clock and its data, turned over by
 one driver into Cc, so both edges of every pulse come from one clock pin
 through three stages. This note describes the cell, the study of candidates
-that chose it, how the sizer treats it, and what the lo bench measured at the
+that chose it, how the sizer treats it, and what the lo_cell bench measured at the
 five corners and under mismatch. The cell exists as a schematic netlist; its
 layout is not drawn yet.
 
@@ -104,7 +104,7 @@ periods of settling, each phase pulses once a period and rises within 30
 degrees of a quarter period after the one before. A wrong mode would put two
 phases together or half a period apart. The gates have not settled by then,
 since Rb (Cc + Cg) is ten periods, so the quarter-period spacing itself is
-held by the lo bench. The lo bench forces no state on the divider.
+held by the lo_cell bench. The LO benches force no state on the divider.
 
 Clock input
 ~~~~~~~~~~~
@@ -120,7 +120,7 @@ The study of candidates
 -----------------------
 
 The retimed NOR LO of the previous plan drew 351 uW at tt and 434 uW at ff_hot
-on the lo bench, past the LO's share of 200 uW at ff_hot (design review,
+on the lo_cell bench, past the LO's share of 200 uW at ff_hot (design review,
 finding 19). About five sixths of that power charged clock buffers, latch
 clocks and NOR pfets at 866 MHz rather than the switch gates. At 1.0 V an
 inverter with a fan-out of four takes 120 to 330 ps, from a probe at the five
@@ -130,7 +130,7 @@ period.
 
 ``make study-lo-candidates`` takes each netlist of
 benches/study/lo_candidates through one procedure in a copy of the project:
-the lo bench by ``signoff sim`` at the five corners, setup and hold at the five
+the lo_cell bench by ``signoff sim`` at the five corners, setup and hold at the five
 corners from a copy of each corner's deck, 30 fixed-seed mismatch samples at tt
 where every corner passes, start-up from a supply ramp at the five corners, and
 the I/Q error at tt with a clock duty of 48% and 52% (clk_n the complement of
@@ -252,10 +252,10 @@ with the clock pins counted as the charge their sources deliver and 20 fF of
 wiring on each lo net. Its power closure uses this estimate in place of the
 plan's LO reserve (doc/sizer.rst).
 
-The lo bench
-------------
+The lo_cell bench
+-----------------
 
-benches/lo.spice drives ``jerboa_lo`` from ideal 866 MHz clocks with 30 ps
+benches/lo_cell.spice drives ``jerboa_lo`` from ideal 866 MHz clocks with 30 ps
 edges, on a supply of its own, with g0 to g3 loaded by the real
 ``jerboa_mixer`` and its rf and baseband nodes held at the baseband level. vb
 comes from an ideal source at the sizer's level. No initial state is forced on
@@ -265,17 +265,23 @@ period.
 Its post-script prints the least gap between phase k falling through VDD/2
 and phase k+1 rising through it, over the four pairs and every period, the
 duty of each phase, the largest error in the spacing of adjacent phases from
-the lo nets' fundamentals, and the power as VDD times the cell's supply current
-plus VDD times the current each clock source delivers. It prints no gap unless
-every phase crosses once each way per period at 433 MHz within 0.5%, with a
-duty of 15 to 35%, and the phases rise in order, so a stopped, mis-dividing or
-runt LO is never a pass.
+the lo nets' fundamentals, and the power as VDD times the cell's mean supply
+current plus, for each clock input, VDD times the net charge its source
+delivers over its high halves (doc/rx.rst). It prints no gap unless every phase
+crosses once each way per period at 433 MHz within 0.5%, and the phases rise in
+order. A duty under 15% voids the record, so a stopped, mis-dividing or runt
+LO is never a pass, and a duty over 35% does too unless a gap shows the
+overlap that it makes. The lo bench of the whole front end, which signoff
+judges, has the same post-script without the power (doc/rx.rst).
 
 Results at five corners
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-``make lo-corners`` ran the bench on the sizer's design of the commit that
-brought the NAND LO, through ``signoff sim ... --schematic``. The setup and
+``make lo-corners`` ran the bench on the sizer's design through ``signoff sim
+... --schematic``, on the commit that brought the NAND LO and again, for the
+power with the clock inputs counted by their charge, on the commit that added
+the benches of the whole front end. The gaps and duties of the two runs agree
+to 0.1 ps and 0.01%; the table gives the second. The setup and
 hold columns come from test_report in tests/test_lo_netlist.py on the same
 sizes, whose bench records 1024 points a period after 10 periods of settling.
 The estimate column is the sizer's without the wiring, which the bench does
@@ -296,41 +302,43 @@ not have.
      - 22.6, 22.6, 22.6, 22.6
      - -0.09
      - 323.3 / 204.8
-     - 154.2
+     - 153.4
      - 147.9
    * - ss_cold
      - 97.8
      - 20.7, 20.8, 20.7, 20.8
      - 0.07
      - 237.1 / 264.9
-     - 124.9
+     - 125.5
      - 128.4
    * - ff_hot
      - 44.6
      - 23.0, 23.0, 23.1, 23.1
      - -0.02
      - 403.6 / 174.6
-     - 181.9
+     - 180.6
      - 166.4
    * - sf_cold
      - 134.5
      - 19.2, 19.2, 19.2, 19.2
      - 0.01
      - 413.8 / 241.7
-     - 122.5
+     - 123.1
      - 126.8
    * - fs_hot
      - 27.8
      - 23.7, 23.7, 23.7, 23.8
      - 0.24
      - 294.3 / 235.9
-     - 179.7
+     - 180.6
      - 169.0
 
 Every corner divides with a gap of at least 27.8 ps, against our target of
 15 ps, and sets up its data with at least 237.1 ps to spare. The cell draws
-154.2 uW at tt and 181.9 uW at ff_hot, within the LO's share of 200 uW. The
-sizer's estimate is 3 to 4% over the bench at the cold corners and 4 to 9%
+153.4 uW at tt and 180.6 uW at ff_hot, within the LO's share of 200 uW. The
+earlier count of the clock inputs, a mean of the delivered current sampled at
+256 points a period, gave figures within 1% of these by a chance of the grid.
+The sizer's estimate is 2 to 3% over the bench at the cold corners and 4 to 8%
 under it at tt and the hot corners, where short-circuit current grows.
 test_sizer_estimate_within_ten_percent_of_the_bench in
 tests/test_lo_netlist.py holds it within 10% at every corner. With the 20 fF
@@ -349,15 +357,16 @@ pump's first stage still at 1.0/2.0 um, the patched cell overlapped by 146.2
 ps at tt.
 Cutting the NAND's clock pfet instead stretches lo0 to a duty of 41%, where the
 lo bench prints no gap at all, so we kept the driver's nfet. The lo_gap row
-names jerboa_rx, so signoff judges it only on a bench of the whole front end,
-and the [[fault]] entry waits for that bench.
+names jerboa_rx, so the [[fault]] entry gating_nfet_min runs it on the lo bench
+of the whole front end, where signoff catches it (doc/rx.rst).
 
 Mismatch
 ~~~~~~~~
 
 The study's run for nand_follower_kept, ``signoff sim signoff/jerboa_rx.toml
-lo --schematic --corner tt --samples 30 -j 4`` in its copy of the project, ran
-the same bench for 30 fixed-seed samples of the kit's mismatch models at tt, and ``python -m jerboa.benches iq FOLDER --design
+lo_cell --schematic --corner tt --samples 30 -j 4`` in its copy of the project
+(the bench was named lo then), ran
+the cell's bench for 30 fixed-seed samples of the kit's mismatch models at tt, and ``python -m jerboa.benches mismatch FOLDER --design
 build/design/jerboa_rx.json`` summed them up. For each sample it takes the I/Q
 phase error from the fundamentals of each switch's gate drive above its
 turn-on level, that is of max(0, g_k - V_on), in g0 - g2 against g1 - g3. V_on
@@ -393,8 +402,8 @@ The I/Q error holds our target of plus and minus 2.7 degrees, and the iq_phase
 row's 3 degrees, with about 1 degree to spare. With 30 samples a sigma is known
 to about 13%. The sizer's model predicts 0.67 degrees of sigma for these sizes
 and the samples show 0.63. Every sample divided with a gap of at least 37.5 ps.
-signoff does not judge the iq row from this bench, whose cells are jerboa_lo
-and jerboa_mixer rather than jerboa_rx.
+signoff judges the iq row on the iq bench of the whole front end, whose 30
+samples at tt gave -1.81 to +1.97 degrees at 3 sigma (doc/rx.rst).
 
 Changes after the design review
 -------------------------------

@@ -13,6 +13,13 @@ REPORT = Path("build/signoff/jerboa_rx/report.json")
 TIMES = Path("build/signoff_time.txt")
 TIME_LINE = re.compile(r"^signoff run: ([0-9.]+) s user, ([0-9.]+) s system, ([0-9.]+) s wall$")
 WHOLE = ("PASS", "OPEN", "FAIL")
+# the runs of each bench in the whole sign-off run, one folder per corner or sample
+SPEC = Path("build/signoff/jerboa_rx/spec")
+ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
+# The plan's CPU lines: seconds for each run, or for all of a bench's runs together.
+PLAN = {"rx": ("each", 180.0), "lo": ("each", 30.0), "iq": ("all", 900.0)}
+# An extracted transient took about 26 times its schematic's CPU time in the plan's probe.
+EXTRACTED = 26
 
 
 def checks(path=REPORT):
@@ -52,10 +59,58 @@ def cpu(path=TIMES):
     return tuple(float(value) for value in match.groups())
 
 
-def report(path=REPORT, times=TIMES):
+def analysis_seconds(log):
+    """ngspice's analysis time of one run, from the rusage line of its log."""
+    log = Path(log)
+    if not log.is_file():
+        raise DesignError(f"no ngspice log {log}")
+    found = ANALYSIS.findall(log.read_text(errors="replace"))
+    if len(found) != 1:
+        raise DesignError(f"{log} holds {len(found)} analysis times, not one")
+    try:
+        seconds = float(found[0])
+    except ValueError:
+        raise DesignError(f"{log} has an analysis time that cannot be read: {found[0]!r}") from None
+    if not math.isfinite(seconds) or seconds < 0:
+        raise DesignError(f"{log} has an analysis time of {seconds}")
+    return seconds
+
+
+def bench_times(spec=SPEC):
+    """Analysis seconds of every run of each bench of PLAN, by run folder."""
+    spec = Path(spec)
+    found = {}
+    for bench in PLAN:
+        runs = sorted(folder for folder in (spec / bench).glob("*") if folder.is_dir())
+        if not runs:
+            raise DesignError(f"the sign-off run in {spec} holds no run of the {bench} bench")
+        found[bench] = {run.name: analysis_seconds(run / "run.log") for run in runs}
+    return found
+
+
+def bench_lines(spec=SPEC):
+    lines = []
+    for bench, runs in bench_times(spec).items():
+        kind, line = PLAN[bench]
+        total = sum(runs.values())
+        if kind == "each":
+            name = max(runs, key=runs.get)
+            worst = runs[name]
+            lines.append(f"budget bench {bench}: {len(runs)} runs, {min(runs.values()):.1f} to {worst:.1f} CPU s "
+                         f"each, most at {name}, against {line:.0f} s a run ({'within' if worst <= line else 'over'}); "
+                         f"{EXTRACTED} times that extracted is {EXTRACTED * worst / 60:.0f} CPU min")
+        else:
+            lines.append(f"budget bench {bench}: {len(runs)} runs, {total:.1f} CPU s in all, {total / len(runs):.1f} "
+                         f"a run, against {line:.0f} s in all ({'within' if total <= line else 'over'}); "
+                         f"{EXTRACTED} times that extracted is {EXTRACTED * total / 60:.0f} CPU min")
+    return lines
+
+
+def report(path=REPORT, times=TIMES, spec=SPEC):
     verdict, rows = checks(path)
     user, system, wall = cpu(times)
     lines = [f"budget {name}: {seconds:.1f} s wall ({status})" for name, status, seconds in rows]
+    lines += bench_lines(spec)
     lines.append(f"budget signoff run: {user:.1f} s user, {system:.1f} s system, {wall:.1f} s wall "
                  f"(verdict {verdict})")
     return "\n".join(lines) + "\n"
@@ -65,10 +120,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jerboa.budgets")
     parser.add_argument("--report", default=str(REPORT))
     parser.add_argument("--times", default=str(TIMES))
+    parser.add_argument("--spec", default=str(SPEC), help="the folder of the whole run's bench runs")
     arguments = parser.parse_args(argv)
 
     def work():
-        print(report(arguments.report, arguments.times), end="")
+        print(report(arguments.report, arguments.times, arguments.spec), end="")
 
     return command(work)
 

@@ -9,6 +9,9 @@ from jerboa import DesignError, benches, design, spice
 from jerboa.benches import GRID_TOLERANCE, phasor, read_record
 
 CASES = Path(__file__).parent / "cases"
+BENCHES = Path(__file__).parent.parent / "benches"
+BOARD = BENCHES / "path_board.spice"
+GATES_DECK = BENCHES / "path_gates.spice"
 VECTORS = ["v(port)", "i(vsense)"]
 
 TONE = 434e6
@@ -340,7 +343,7 @@ def test_parameters_need_the_drive(tmp_path, capsys):
 
 
 def test_deck_uses_only_written_parameters():
-    text = DECK.read_text()
+    text = DECK.read_text() + BOARD.read_text()
     known = set(parameters(benches.path_parameters(design.load(DESIGN)))) | {"vdd"}
     braced = {word for expression in re.findall(r"\{([^}]*)\}", text) for word in re.findall(r"[a-z_]\w*", expression)}
     # node voltages v(...) aside, a behavioural source names parameters bare
@@ -349,3 +352,92 @@ def test_deck_uses_only_written_parameters():
     assert {"gate_low", "gate_high"} <= behavioural
     assert braced and braced | behavioural <= known, sorted((braced | behavioural) - known)
     assert "$ROOT/build/design/path.param" in text
+    assert "$ROOT/benches/path_board.spice" in DECK.read_text()
+
+
+def test_gates_deck_takes_the_board_and_the_waves():
+    text = GATES_DECK.read_text()
+    for include in ("$ROOT/build/design/path_gates.param", "$ROOT/build/design/gate_waves.spice",
+                    "$ROOT/benches/path_board.spice"):
+        assert f".include {include}" in text
+    # the gates come from the waves alone
+    assert not re.search(r"(?m)^[bv]gate", text)
+
+
+def test_gates_parameters_take_the_bias_run(tmp_path):
+    lo_run, bias_run = gate_runs(tmp_path)
+    benches.write_path_gates(DESIGN, tmp_path / "out", lo_run, bias_run)
+    found = parameters((tmp_path / "out" / "path_gates.param").read_text())
+    assert found["current"] == pytest.approx(17.52e-6)
+    assert found["vboost"] == pytest.approx(1.559)
+    assert set(found) == set(parameters(benches.path_parameters(design.load(DESIGN))))
+
+
+def test_gate_waves_are_one_period_of_the_last_ones(tmp_path):
+    lo_run, bias_run = gate_runs(tmp_path)
+    benches.write_path_gates(DESIGN, tmp_path / "out", lo_run, bias_run)
+    lines = (tmp_path / "out" / "gate_waves.spice").read_text().splitlines()
+    sources = [line for line in lines if line.startswith("vgate")]
+    assert [line.split()[1] for line in sources] == ["g0", "g1", "g2", "g3"]
+    for line in sources:
+        points = [float(value) for value in re.search(r"pwl\((.*)\) r=0$", line).group(1).split()]
+        at, level = points[0::2], points[1::2]
+        assert at[0] == 0 and at[-1] == pytest.approx(1 / benches.LO) and level[0] == level[-1]
+        assert np.all(np.diff(at) > 0)
+        # the record's early periods sit 0.1 V higher, and only the last ten count
+        assert max(level) == pytest.approx(1.5, abs=0.01) and min(level) == pytest.approx(0.65, abs=0.01)
+
+
+def test_gate_waves_need_a_whole_record_and_the_bias_figures(tmp_path):
+    lo_run, bias_run = gate_runs(tmp_path)
+    (bias_run / "post.log").write_text("tia_ua = 17.52\n")
+    with pytest.raises(DesignError, match="printed no vboost_v"):
+        benches.write_path_gates(DESIGN, tmp_path / "out", lo_run, bias_run)
+    lo_run, bias_run = gate_runs(tmp_path / "short", periods=benches.LO_PERIODS - 1)
+    with pytest.raises(DesignError, match="points, not"):
+        benches.write_path_gates(DESIGN, tmp_path / "out", lo_run, bias_run)
+
+
+def gate_runs(folder, periods=benches.LO_PERIODS):
+    """An lo run whose gates pulse between 0.65 and 1.5 V, 0.1 V higher in the first half, and a bias run."""
+    timing = benches.lo_timing(settling=benches.FRONT_END_LO_SETTLING)
+    time = timing["start"] + timing["step"] * np.arange(periods * benches.LO_STEPS + 1)
+    early = np.where(time < time[0] + 10 / benches.LO, 0.1, 0.0)
+    columns = {}
+    for gate in range(4):
+        phase = np.mod(time * benches.LO - gate / 4, 1)
+        columns[f"v(xrx.g{gate})"] = np.where(phase < 0.22, 1.5, 0.65) + early
+        columns[f"v(xrx.lo{gate})"] = np.where(phase < 0.22, 1.0, 0.0)
+    lo_run, bias_run = folder / "lo", folder / "bias"
+    lo_run.mkdir(parents=True)
+    bias_run.mkdir()
+    names = benches.FRONT_END_LO_VECTORS
+    data = np.column_stack([time, time, *(columns[name] for name in names)])
+    np.savetxt(lo_run / benches.LO_RECORD, data, fmt="%.15e", header=" ".join(["time", "time", *names]), comments=" ")
+    (bias_run / "post.log").write_text("tia_ua = 17.52\nvboost_v = 1.559\n")
+    return lo_run, bias_run
+
+
+def test_gates_default_to_the_path_pulses(tmp_path):
+    benches.write_path_gates(DESIGN, tmp_path)
+    assert parameters((tmp_path / "path_gates.param").read_text()) == parameters(
+        benches.path_parameters(design.load(DESIGN)))
+    sources = [line for line in (tmp_path / "gate_waves.spice").read_text().splitlines() if line.startswith("vgate")]
+    drive = design.load(DESIGN)["drive"]
+    level = benches.baseband_level(design.read(DESIGN), DESIGN)
+    for gate, line in enumerate(sources):
+        points = [float(value) for value in re.search(r"pwl\((.*)\) r=0$", line).group(1).split()]
+        at, value = np.array(points[0::2]), np.array(points[1::2])
+        assert at[0] == 0 and np.all(np.diff(at) > 0) and at[-1] == pytest.approx(1 / benches.LO)
+        # high for a quarter period from its own quarter, and the period's ends agree
+        middle = (gate + 0.5) / (4 * benches.LO)
+        assert np.interp(middle, at, value) == pytest.approx(level + drive["gate_high"])
+        assert np.interp(middle + 0.5 / benches.LO, at, value, period=1 / benches.LO) == pytest.approx(
+            level + drive["gate_low"])
+        assert value[0] == value[-1]
+
+
+def test_gates_take_both_runs_or_neither(tmp_path):
+    lo_run, _ = gate_runs(tmp_path)
+    with pytest.raises(DesignError, match="together, or neither"):
+        benches.write_path_gates(DESIGN, tmp_path / "out", lo_run)

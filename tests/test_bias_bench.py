@@ -30,17 +30,33 @@ def approach(time, final, settles, start=0.0):
     return start + (final - start) * np.clip(time / (settles * PERIOD), 0, 1)
 
 
+def accumulated(time, current):
+    """The charge of a current from the record's start, by trapezoids."""
+    return np.concatenate([[0.0], np.cumsum((current[1:] + current[:-1]) / 2 * np.diff(time))])
+
+
+def pump_charge(time, phase):
+    """The charge that a pump phase delivers: the positive halves of a sine of PUMP_PEAK at the LO."""
+    half = np.pi / 2
+    cycles = 2 * np.pi * benches.LO * time + phase - half
+    # the integral of max(sin, 0) over whole and part cycles, from the record's start
+    turns, rest = np.divmod(cycles + half, 2 * np.pi)
+    part = np.where(rest < np.pi, 1 - np.cos(rest), 2.0)
+    total = (2 * turns + part) * PUMP_PEAK / (2 * np.pi * benches.LO)
+    return total - total[0]
+
+
 def write_record(folder, vboost=None, vb=None, reference=None, drop=None, time=None):
     time = record_time() if time is None else time
     columns = {
         benches.BIAS_VBOOST: approach(time, SETTLED_VBOOST, SETTLES) if vboost is None else vboost,
         benches.BIAS_VB: approach(time, VB, SETTLES) if vb is None else vb,
         benches.BIAS_VBP: approach(time, 0.45, SETTLES),
-        benches.BIAS_SUPPLY: -approach(time, 20e-6, SETTLES),
+        benches.BIAS_SUPPLY: accumulated(time, approach(time, 20e-6, SETTLES)),
         benches.BIAS_LOAD: -approach(time, 17e-6, SETTLES),
         benches.BIAS_REFERENCE: approach(time, REFERENCE, SETTLES) if reference is None else reference,
-        benches.BIAS_PUMPS[0]: PUMP_PEAK * np.sin(2 * np.pi * benches.LO * time),
-        benches.BIAS_PUMPS[1]: -PUMP_PEAK * np.sin(2 * np.pi * benches.LO * time),
+        benches.BIAS_PUMPS[0]: pump_charge(time, 0.0),
+        benches.BIAS_PUMPS[1]: pump_charge(time, np.pi),
         benches.BIAS_SHUNT: np.full(time.size, SHUNT),
     }
     # a ripple of 10 mV at the LO on VBOOST
@@ -67,10 +83,9 @@ def test_settled_levels(tmp_path, capsys):
     assert found["iref_ua"] == pytest.approx(REFERENCE * 1e6, rel=1e-3)
     assert found["tia_ua"] == pytest.approx(17.0, rel=1e-3)
     assert found["vb_v"] == pytest.approx(VB, abs=1e-4)
-    # Each phase delivers the positive half of its sine, a mean of peak / pi, and takes nothing back.
-    # At 16 samples a period the trapezoids fall short of that by about 1.3%.
+    # each phase delivers the positive half of its sine, a mean of peak / pi, and takes nothing back
     pump = VDD * 2 * PUMP_PEAK / np.pi * 1e6
-    assert found["pump_uw"] == pytest.approx(pump, rel=0.02)
+    assert found["pump_uw"] == pytest.approx(pump, rel=1e-3)
     assert found["power_uw"] == pytest.approx(20.0 + pump, rel=2e-3)
     assert found["shunt_ua"] == pytest.approx(SHUNT * 1e6, rel=1e-3)
     # VBOOST enters the window at 1.4 V, 1.4 / 1.55 of the way up its ramp
@@ -126,8 +141,11 @@ def test_decks_record_the_vectors_the_post_reads(deck):
     recorded = re.search(r"(?m)^wrdata (\S+) (.*)$", (benches_folder / deck).read_text())
     assert recorded and recorded.group(1) == benches.BIAS_RECORD
     assert recorded.group(2).split() == ["time", *benches.BIAS_VECTORS]
+    # the deck saves the currents whose charges it integrates
+    integrated = {benches.BIAS_SUPPLY: "i(vbias)", benches.BIAS_PUMPS[0]: "@m.xlo.xppump_p2.msky130_fd_pr__pfet_01v8_lvt[id]",
+                  benches.BIAS_PUMPS[1]: "@m.xlo.xppump_n2.msky130_fd_pr__pfet_01v8_lvt[id]"}
     saved = re.search(r"(?m)^\.save (.*)$", (benches_folder / "bias_load.spice").read_text())
-    assert saved and saved.group(1).split() == benches.BIAS_VECTORS
+    assert saved and saved.group(1).split() == [integrated.get(name, name) for name in benches.BIAS_VECTORS]
 
 
 def test_reference_stuck_at_zero_fails(tmp_path, capsys):

@@ -27,8 +27,19 @@ def test_whole_run_gives_every_check_its_seconds():
     assert len(rows) == 9
 
 
-def test_report_lines():
-    text = budgets.report(WHOLE, TIMES)
+def bench_runs(folder, times=None):
+    """A spec folder with ngspice logs of the rx, lo and iq runs, and their analysis times."""
+    times = times or {"rx": {"tt": 120.0, "ss_cold": 150.5}, "lo": {"tt": 20.0, "ff_hot": 25.0},
+                      "iq": {"tt_sample_1": 30.0, "tt_sample_2": 28.0}}
+    for bench, runs in times.items():
+        for run, seconds in runs.items():
+            (folder / bench / run).mkdir(parents=True)
+            (folder / bench / run / "run.log").write_text(f"No. of Data Rows : 10\nTotal analysis time (seconds) = {seconds}\n")
+    return folder
+
+
+def test_report_lines(tmp_path):
+    text = budgets.report(WHOLE, TIMES, bench_runs(tmp_path))
     assert "budget drc: 18.5 s wall (pass)\n" in text
     assert text.endswith("budget signoff run: 71.2 s user, 6.3 s system, 52.1 s wall (verdict OPEN)\n")
 
@@ -80,3 +91,40 @@ def test_times_of_the_run(tmp_path):
 def test_command_fails_without_a_report(tmp_path, capsys):
     assert budgets.main(["--report", str(tmp_path / "none.json"), "--times", str(TIMES)]) == 2
     assert "run make check" in capsys.readouterr().err
+
+
+# CPU seconds of the benches
+
+@pytest.mark.parametrize("first, last, worst", [(190.0, 100.0, "a_first"), (100.0, 190.0, "b_last")])
+def test_bench_lines_take_the_slowest_run(tmp_path, first, last, worst):
+    times = {"rx": {"a_first": first, "b_last": last}, "lo": {"tt": 29.0}, "iq": {"tt_sample_1": 901.0}}
+    lines = budgets.bench_lines(bench_runs(tmp_path, times))
+    assert lines[0].startswith(f"budget bench rx: 2 runs, 100.0 to 190.0 CPU s each, most at {worst}, "
+                               "against 180 s a run (over)")
+    assert "against 30 s a run (within)" in lines[1]
+    assert lines[2].startswith("budget bench iq: 1 runs, 901.0 CPU s in all, 901.0 a run, against 900 s in all (over)")
+    assert lines[2].endswith(f"is {26 * 901 / 60:.0f} CPU min")
+
+
+def test_bench_without_runs_fails(tmp_path):
+    bench_runs(tmp_path, {"rx": {"tt": 1.0}, "lo": {"tt": 1.0}})
+    with pytest.raises(DesignError, match="no run of the iq bench"):
+        budgets.bench_times(tmp_path)
+
+
+@pytest.mark.parametrize("text, message", [("", "0 analysis times"),
+                                           ("Total analysis time (seconds) = 1\nTotal analysis time (seconds) = 2\n",
+                                            "2 analysis times"),
+                                           ("Total analysis time (seconds) = 1.2.3\n", "cannot be read")])
+def test_log_without_one_analysis_time_fails(tmp_path, text, message):
+    bench_runs(tmp_path)
+    (tmp_path / "lo" / "tt" / "run.log").write_text(text)
+    with pytest.raises(DesignError, match=message):
+        budgets.bench_times(tmp_path)
+
+
+def test_run_without_a_log_fails(tmp_path):
+    bench_runs(tmp_path)
+    (tmp_path / "iq" / "tt_sample_2" / "run.log").unlink()
+    with pytest.raises(DesignError, match="no ngspice log"):
+        budgets.bench_times(tmp_path)

@@ -6,10 +6,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jerboa import benches, design, spice
+from jerboa import DesignError, benches, design, spice
 
 CASES = Path(__file__).parent / "cases"
-DECK = Path(__file__).parent.parent / "benches" / "lo.spice"
+DECK = Path(__file__).parent.parent / "benches" / "lo_cell.spice"
 
 VDD = 1.0
 PERIOD = 1 / benches.LO
@@ -53,9 +53,7 @@ def write_record(folder, phases=None, time=None, drop=None):
     columns = dict(four_phases(time) if phases is None else phases)
     for phase in range(4):
         columns[f"v(g{phase})"] = LEVEL + 0.3 + 0.85 * (columns[f"v(lo{phase})"] - VDD / 4)
-    columns[benches.LO_SUPPLY] = -SUPPLY_CURRENT * (1 + 0.5 * np.cos(2 * np.pi * benches.LO * time))
-    for index, name in enumerate(benches.CLOCK_SOURCES):
-        columns[name] = -CLOCK_PEAK * np.sin(2 * np.pi * benches.CLOCK * time + index * np.pi)
+    columns.update(charges(time))
     names = [name for name in benches.LO_VECTORS if name != drop]
     data = np.column_stack([time, time, *(columns[name] for name in names)])
     np.savetxt(folder / benches.LO_RECORD, data, fmt="%.15e", header=" ".join(["time", "time", *names]),
@@ -63,7 +61,19 @@ def write_record(folder, phases=None, time=None, drop=None):
     return folder
 
 
-def post(folder, capsys, vdd=str(VDD), bench="lo"):
+def charges(time, supply=SUPPLY_CURRENT, clock_peak=CLOCK_PEAK):
+    """Net charges from the record's start: the supply with a ripple at the LO, and each clock source
+    delivering a half sine of clock_peak over its high half and taking it back over its low half.
+    """
+    omega, clock = 2 * np.pi * benches.LO, 2 * np.pi * benches.CLOCK
+    found = {benches.SUPPLY_CHARGE: supply * ((time - time[0]) + 0.5 * (np.sin(omega * time) - np.sin(omega * time[0])) / omega)}
+    for name, rise in benches.CLOCK_CHARGES.items():
+        total = clock_peak / clock * (1 - np.cos(clock * (time - rise)))
+        found[name] = total - total[0]
+    return found
+
+
+def post(folder, capsys, vdd=str(VDD), bench="lo_cell"):
     status = benches.main([bench, str(folder), "--vdd", vdd])
     printed = capsys.readouterr()
     return status, printed.out, printed.err
@@ -73,13 +83,13 @@ def figures(text):
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
 
 
-def passes(folder, capsys, bench="lo"):
+def passes(folder, capsys, bench="lo_cell"):
     status, out, err = post(folder, capsys, bench=bench)
     assert status == 0, err
     return figures(out)
 
 
-def fails(folder, capsys, message, bench="lo"):
+def fails(folder, capsys, message, bench="lo_cell"):
     status, out, err = post(folder, capsys, bench=bench)
     assert status != 0 and out == "", out
     assert message in err, err
@@ -141,8 +151,7 @@ def test_runt_pulse_fails(tmp_path, capsys):
     fails(write_record(tmp_path, phases), capsys, "lo1 crosses VDD/2 rising 19 and falling 19 times")
 
 
-@pytest.mark.parametrize("duty, phase, passing", [(0.14, 2, False), (0.155, 2, True), (0.345, 0, True),
-                                                  (0.36, 0, False)])
+@pytest.mark.parametrize("duty, phase, passing", [(0.14, 2, False), (0.155, 2, True), (0.345, 0, True)])
 def test_duty_limits(tmp_path, capsys, duty, phase, passing):
     widths = [QUARTER - 10 * PS] * 4
     widths[phase] = duty * PERIOD
@@ -151,6 +160,19 @@ def test_duty_limits(tmp_path, capsys, duty, phase, passing):
         assert passes(folder, capsys)[f"duty_pct_{phase}"] == pytest.approx(100 * duty, abs=1e-3)
     else:
         fails(folder, capsys, f"lo{phase} has a duty of {duty:.1%}")
+
+
+def test_wide_pulse_stands_as_its_overlap(tmp_path, capsys):
+    widths = [0.36 * PERIOD] + [QUARTER - 10 * PS] * 3
+    found = passes(write_record(tmp_path, four_phases(record_time(), widths=widths)), capsys)
+    assert found["gap_ps"] == pytest.approx((QUARTER - 0.36 * PERIOD) / PS, abs=0.5)
+
+
+def test_wide_pulse_without_an_overlap_fails(tmp_path, capsys):
+    # lo1 and lo2 rise late and run short, so that every gap stays open after a 36% lo0
+    widths = [share * PERIOD for share in (0.36, 0.16, 0.18, 0.24)]
+    phases = four_phases(record_time(), widths=widths, delays=(0.0, 0.12 * PERIOD, 0.05 * PERIOD, 0.0))
+    fails(write_record(tmp_path, phases), capsys, "lo0 has a duty of 36.0%, outside 15% to 35%, with no overlap")
 
 
 def test_lo_at_400_mhz_fails(tmp_path, capsys):
@@ -198,6 +220,23 @@ def test_power_counts_only_what_the_clocks_deliver(tmp_path, capsys):
     assert found["power_uw"] == pytest.approx(expected * 1e6, rel=1e-4)
 
 
+def test_clock_charge_counts_only_the_high_halves():
+    time = record_time()
+    found = charges(time)
+    for name, rise in benches.CLOCK_CHARGES.items():
+        # the windows open half a record step early, which takes 3e-4 off a sine's half
+        assert benches.delivered_current(time, found[name], rise) == pytest.approx(CLOCK_PEAK / math.pi, rel=1e-3)
+        # a quarter of a clock period late, the windows take in the fall and give back what the rise gave
+        late = benches.delivered_current(time, found[name], rise + 0.25 / benches.CLOCK)
+        assert abs(late) < 0.03 * CLOCK_PEAK / math.pi
+
+
+def test_clock_charge_needs_a_whole_high_half():
+    time = np.linspace(0, 0.4 / benches.CLOCK, 41)
+    with pytest.raises(DesignError, match="no whole high half"):
+        benches.delivered_current(time, time * 1e-6, benches.CLOCK_CHARGES["clock_p_charge"])
+
+
 # records that cannot be read
 
 def test_missing_record_fails(tmp_path, capsys):
@@ -210,7 +249,7 @@ def test_garbled_record_fails(tmp_path, capsys):
 
 
 def test_missing_vector_fails(tmp_path, capsys):
-    fails(write_record(tmp_path, drop="i(vclkn)"), capsys, "does not hold the expected vectors")
+    fails(write_record(tmp_path, drop="clock_n_charge"), capsys, "does not hold the expected vectors")
 
 
 def test_short_record_fails(tmp_path, capsys):
@@ -251,9 +290,12 @@ def measure_deck():
                   f"csmooth{phase} lo{phase} 0 {number(MEASURE_TAU / 1e3)}",
                   f"egate{phase} g{phase} 0 lo{phase} 0 0.85"]
     clock = 1 / benches.CLOCK
+    # the clocks of the bench, whose high halves the post knows
     lines += ["vlo supply 0 1", "rlo supply 0 10k",
-              f"vclkp clk_p 0 pulse(0 1 0 30p 30p {number(clock / 2 - 30e-12)} {number(clock)})", "cclkp clk_p 0 10f",
-              f"vclkn clk_n 0 pulse(1 0 0 30p 30p {number(clock / 2 - 30e-12)} {number(clock)})", "cclkn clk_n 0 10f"]
+              f"vclkp clk_p 0 pulse(0 1 {number(clock / 2)} 30p 30p {number(clock / 2 - 30e-12)} {number(clock)})",
+              "cclkp clk_p 0 10f",
+              f"vclkn clk_n 0 pulse(1 0 {number(clock / 2)} 30p 30p {number(clock / 2 - 30e-12)} {number(clock)})",
+              "cclkn clk_n 0 10f"]
     # from the middle of a pulse of lo0, each fall and the next phase's first rise after it
     middle = number(start + 2 * PERIOD + QUARTER / 2)
     for phase in range(4):
@@ -261,9 +303,17 @@ def measure_deck():
         lines.append(f".meas tran gap{phase} trig v(lo{phase}) val={VDD / 2} fall=1 td={middle} "
                      f"targ v(lo{following}) val={VDD / 2} rise=1 td={middle}")
     lines += [f".tran {number(timing['step'])} {number(timing['stop'])} {number(timing['start'])} 0.5p",
-              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run", "linearize",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
+              *charge_lines(DECK.read_text()), "linearize",
               "wrdata record.txt time " + " ".join(benches.LO_VECTORS), ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def charge_lines(deck):
+    """The bench's own lines that integrate the charges, so that the test runs them as written."""
+    lines = [line for line in deck.splitlines() if line.startswith("let ") and "integ(" in line]
+    assert len(lines) == 1 + len(benches.CLOCK_CHARGES), lines
+    return lines
 
 
 def test_gap_against_ngspice_measure(tmp_path, capsys):
@@ -274,6 +324,9 @@ def test_gap_against_ngspice_measure(tmp_path, capsys):
     assert [measured[phase] for phase in range(4)] == pytest.approx(MEASURE_GAPS, abs=0.5)
     found = passes(tmp_path, capsys)
     assert found["gap_ps"] == pytest.approx(min(measured.values()), abs=1.0)
+    # a 10 fF clock load draws C VDD^2 f from each source, and the 10 kohm supply load VDD^2 / R
+    expected = 2 * 10e-15 * VDD ** 2 * benches.CLOCK + VDD ** 2 / 10e3
+    assert found["power_uw"] == pytest.approx(expected * 1e6, rel=0.01)
 
 
 # the lo bench's parameters and deck
@@ -284,7 +337,7 @@ def parameters(text):
 
 def written(design_path, tmp_path):
     out = tmp_path / "lo.param"
-    assert benches.main(["lo-parameters", str(design_path), str(out)]) == 0
+    assert benches.main(["lo-cell-parameters", str(design_path), str(out)]) == 0
     return parameters(out.read_text())
 
 
@@ -306,7 +359,7 @@ def test_parameters_take_the_predicted_level(tmp_path):
 @pytest.mark.parametrize("case, message", [("lo_bench_design_bad_level.json", "predicted tt level_v"),
                                            ("design_sized.json", "has no [lo] table")])
 def test_parameters_need_a_level_and_the_lo_table(tmp_path, capsys, case, message):
-    status = benches.main(["lo-parameters", str(CASES / case), str(tmp_path / "lo.param")])
+    status = benches.main(["lo-cell-parameters", str(CASES / case), str(tmp_path / "lo.param")])
     assert status != 0 and not (tmp_path / "lo.param").exists()
     assert message in capsys.readouterr().err
 
@@ -324,7 +377,7 @@ def test_deck_uses_only_written_parameters():
     known = set(parameters(benches.lo_parameters(design.load(CASES / "design_lo.json"), LEVEL))) | {"vdd"}
     braced = {word for expression in re.findall(r"\{([^}]*)\}", text) for word in re.findall(r"[a-z_]\w*", expression)}
     assert braced and braced <= known, sorted(braced - known)
-    assert "$ROOT/build/design/lo.param" in text
+    assert "$ROOT/build/design/lo_cell.param" in text
 
 
 def test_deck_records_the_vectors_the_post_reads():
@@ -341,10 +394,10 @@ def test_deck_records_the_vectors_the_post_reads():
 def mismatch_folder(tmp_path, capsys, skews):
     """A signoff sim folder with one sample per skew of lo1, each with its record and its post's output."""
     for index, skew in enumerate(skews, start=1):
-        sample = tmp_path / "spec" / "lo" / f"tt_sample_{index}"
+        sample = tmp_path / "spec" / "lo_cell" / f"tt_sample_{index}"
         sample.mkdir(parents=True)
         write_record(sample, four_phases(record_time(), delays=(0.0, skew, 0.0, 0.0)))
-        (sample / "post.log").write_text("\n".join(benches.lo_report(sample, VDD)) + "\n")
+        (sample / "post.log").write_text("\n".join(benches.lo_cell_report(sample, VDD)) + "\n")
     return tmp_path
 
 
@@ -407,7 +460,7 @@ def design_with_turn_on(tmp_path, value):
 
 def test_iq_command_reads_the_turn_on_level(tmp_path, capsys):
     folder = mismatch_folder(tmp_path / "run", capsys, [20 * PS, -20 * PS])
-    assert benches.main(["iq", str(folder), "--design", str(design_with_turn_on(tmp_path, TURN_ON))]) == 0
+    assert benches.main(["mismatch", str(folder), "--design", str(design_with_turn_on(tmp_path, TURN_ON))]) == 0
     found = figures(capsys.readouterr().out)
     assert found["turn_on_v"] == TURN_ON and found["samples"] == 2
 
@@ -417,6 +470,6 @@ def test_iq_command_needs_a_turn_on_level(tmp_path, capsys, value):
     folder = mismatch_folder(tmp_path / "run", capsys, [PS, -PS])
     design_path = tmp_path / "design.json"
     design_path.write_text(json.dumps({"predicted": {"tt": {} if value is None else {"switch_turn_on_v": value}}}))
-    assert benches.main(["iq", str(folder), "--design", str(design_path)]) != 0
+    assert benches.main(["mismatch", str(folder), "--design", str(design_path)]) != 0
     printed = capsys.readouterr()
     assert printed.out == "" and "switch_turn_on_v" in printed.err

@@ -286,7 +286,7 @@ def prepare(candidate, copy):
         print(f"{candidate.name}: make failed in the copy, attempt {attempt} of {ATTEMPTS} ({said}); "
               f"copying again in {RETRY_WAIT} s", flush=True)
         time.sleep(RETRY_WAIT)
-    bench = copy / "benches" / "lo.spice"
+    bench = copy / "benches" / "lo_cell.spice"
     bench.write_text(with_start(bench.read_text(), candidate.start, bench))
     netlist = copy / candidate.netlist
     check_netlist(netlist, candidate.named)
@@ -297,7 +297,7 @@ def prepare(candidate, copy):
 def signoff_sim(copy, folder, log, *options):
     shutil.rmtree(folder, ignore_errors=True)
     with open(log, "w") as output:
-        finished = subprocess.run(["signoff", "sim", "signoff/jerboa_rx.toml", "lo", "--schematic", *options,
+        finished = subprocess.run(["signoff", "sim", "signoff/jerboa_rx.toml", "lo_cell", "--schematic", *options,
                                    "--out", str(folder)], cwd=copy, stdout=output, stderr=subprocess.STDOUT,
                                   timeout=TIMEOUT)
     return finished.returncode
@@ -307,7 +307,7 @@ def corner_run(copy, corner):
     folder = copy / "build" / "signoff" / f"lo_{corner}"
     log = copy / "build" / f"lo_{corner}.log"
     status = signoff_sim(copy, folder, log, "--corner", corner, "-j", "1")
-    run = folder / "spec" / "lo" / corner
+    run = folder / "spec" / "lo_cell" / corner
     found = {"folder": relative(run), "log": relative(log), "signoff_status": status}
     try:
         # signoff sim exits 1 while the lo_gap row stays unmeasured, as in benches/corners.sh
@@ -340,14 +340,14 @@ def derive(source, folder, change):
 
 
 def lo_post(copy, folder, vdd):
-    finished = subprocess.run([python_of(copy), "-m", "jerboa.benches", "lo", str(folder), "--vdd", f"{vdd:g}"],
+    finished = subprocess.run([python_of(copy), "-m", "jerboa.benches", "lo_cell", str(folder), "--vdd", f"{vdd:g}"],
                               cwd=copy, env=environment(copy), capture_output=True, text=True, timeout=TIMEOUT)
     (folder / "post.log").write_text(finished.stdout + finished.stderr)
     return post_figures(folder / "post.log")
 
 
 def source_of(copy, corner):
-    return copy / "build" / "signoff" / f"lo_{corner}" / "spec" / "lo" / corner
+    return copy / "build" / "signoff" / f"lo_{corner}" / "spec" / "lo_cell" / corner
 
 
 def timing_run(candidate, copy, corner):
@@ -384,7 +384,7 @@ def mismatch_run(copy):
     folder = copy / "build" / "signoff" / "lo_mismatch"
     log = copy / "build" / "lo_mismatch.log"
     status = signoff_sim(copy, folder, log, "--corner", "tt", "--samples", str(SAMPLES), "-j", str(WORKERS))
-    summary = subprocess.run([python_of(copy), "-m", "jerboa.benches", "iq", str(folder), "--design",
+    summary = subprocess.run([python_of(copy), "-m", "jerboa.benches", "mismatch", str(folder), "--design",
                               "build/design/jerboa_rx.json"], cwd=copy, env=environment(copy), capture_output=True,
                              text=True, timeout=TIMEOUT)
     (folder / "iq.log").write_text(summary.stdout + summary.stderr)

@@ -12,7 +12,7 @@ The package `jerboa` reads a design file, writes SPICE netlists from jinja2 temp
 | `jerboa_lo` | one clock inverter per pin, a two-latch C2MOS divide-by-two with follower latches, data inverters, NAND gating retimed by the 2xLO clock, one driver per phase, Cc and Rb to the switch gates, and the pump phases | schematic netlist; no layout yet |
 | `jerboa_tia` | two complementary inverter halves with Cp, the pfet bias resistors, the 3-bit feedback arrays with their bypass switches and three level shifters to VBOOST | schematic netlist; no layout yet |
 | `jerboa_bias` | a constant-gm reference with start-up that biases the TIA pfets, a replica of the TIA input with the Vb divider, and the VBOOST doubler with a regulated shunt clamp | schematic netlist; no layout yet |
-| `jerboa_rx` | the front end composed from the four cells above and the mixer | schematic netlist |
+| `jerboa_rx` | the front end composed from the four cells above and the mixer | schematic netlist, judged by the rx, lo and iq benches in every sign-off run |
 
 The device tables of `nfet_01v8_lvt` and `pfet_01v8_lvt` at the five corners of the specification, with their mismatch, are built by `make tables` from the kit's models (doc/devices.rst). The equation model `jerboa.model` predicts input impedance, gain, noise figure and LO power from them, and each of its formulas is checked against a second computation or an ngspice run (doc/model.rst). The sizer `jerboa.sizer` (`make size`) picks the signal path's sizes from `specs/jerboa_rx.toml`, the specification's limits, the tables and the model, and writes `build/design/jerboa_rx.json`, from which the mixer and the TIA netlist are drawn (doc/sizer.rst). Every row of the specification and every cell still to be built is listed in `signoff/pending`, and `doc/` holds the design notes.
 
@@ -21,7 +21,7 @@ The device tables of `nfet_01v8_lvt` and `pfet_01v8_lvt` at the five corners of 
 The project needs a Linux machine with Python 3.11 or later, GNU make, ngspice, Magic, Netgen, KLayout, the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`) and the `signoff` command on the path. On a fresh clone two commands do all the set-up.
 
 ```
-make          # installs into build/venv, sizes, writes build/netlist/ and build/gds/
+make          # installs into build/venv, sizes, writes build/netlist/, build/gds/ and the benches' parameters
 make check    # installs, runs the tests, builds from source, runs signoff
 ```
 
@@ -31,12 +31,14 @@ make check    # installs, runs the tests, builds from source, runs signoff
 |---|---|
 | `make test` | the pytest suite, after `make tables` |
 | `make size` | the sizer's design file build/design/jerboa_rx.json and its table of predicted figures |
-| `make bench-parameters` | the .param files of the path and lo benches, from the design file; `make check` writes them before signoff |
+| `make bench-parameters` | the .param files of every bench, from the design file; `make` and `make check` write them |
 | `make path-corners` | the schematic path bench at the five corners through `signoff sim`, figures in build/path/ |
-| `make lo-corners` | the schematic lo bench at the five corners through `signoff sim`, figures in build/lo/ |
+| `make rx-corners` | the schematic rx bench of `jerboa_rx` at the five corners through `signoff sim`, figures in build/rx/ |
+| `make lo-corners` | the schematic lo_cell bench of `jerboa_lo` at the five corners through `signoff sim`, figures in build/lo_cell/ |
 | `make bias-corners` | the schematic bias bench at the five corners from a supply ramp and from the all-off state, figures in build/bias/ and build/bias_off/ |
 | `make bias-crossing` | the bias bench from a supply ramp at ss, -40 C and 0.95 V, after `make bias-corners` |
-| `make lo-crossing` | the lo bench at ss, -40 C and 0.95 V, after `make lo-corners` |
+| `make lo-crossing` | the lo_cell bench at ss, -40 C and 0.95 V, after `make lo-corners` |
+| `make front-end-check` | the rx bench at tt beside the lo_cell and bias benches and the path bench driven by the lo bench's gate waves, written to tests/cases/front_end_check.txt, about 20 minutes |
 | `make sizer-report` | the tables of doc/sizer.rst, from the design file and the path runs |
 | `make tables` | the device tables in build/tables/, rebuilt when their generator or the corners change |
 | `make plots` | the figures of doc/devices.rst, from the tables |
