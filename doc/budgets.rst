@@ -121,9 +121,51 @@ copy of the project. ``make budgets`` reads ngspice's analysis time of each
 run from the whole run's folders and prints it against the plan's line, with
 the projection for the extracted netlist at 26 times the schematic's CPU time,
 the ratio of the plan's probe. The figures below come from the sign-off run of
-BUDGET_RUN.
+``taskset -c 0,1 bash .ci/run`` with an empty HOME on a clean clone of commit
+8b33b86.
 
-BUDGET_TABLE
+.. list-table:: Benches of jerboa_rx on the schematic, 2 cores
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - analysis time (CPU s)
+     - plan's line
+     - at 26 times, extracted
+   * - rx
+     - 5 corners
+     - 118.7 (fs_hot) to 154.8 (tt) a corner
+     - 180 s a corner
+     - 67 CPU min a corner
+   * - lo
+     - 5 corners
+     - 20.3 (fs_hot) to 25.7 (sf_cold) a corner
+     - 30 s a run
+     - 11 CPU min a run
+   * - iq
+     - 30 samples at tt
+     - 728.8 in all, 20.9 to 32.4 a sample
+     - 900 s for 30 samples
+     - 316 CPU min for 30
+   * - lo under the overlap fault
+     - 5 corners
+     - 19.8 to 22.4 a corner
+     - within the faults' 10 CPU min
+     -
+
+Each bench keeps within its line on the schematic. Extracted, at the probe's
+ratio, every one of them would exceed its line by a factor of 12 to 22, so the
+extracted rx, lo and iq benches of item 12b need short forms, each compared at
+one point with the full measurement as the plan asks. The whole sign-off run
+took 1730.2 s of user CPU and 930.5 s of wall time on two cores, against the
+plan's 80 CPU minutes, and its spec check took 814 s of wall time.
+
+The rx bench's settling before the record is 40 LO periods of its 473, so the
+record of one IF period is most of its cost. The lo and iq benches settle for
+10 periods and record 20 at 256 points a period. The bias bench, which CI does
+not run, took 370 s of analysis time at tt in ``make front-end-check`` on the
+same commit, and the path bench driven by the LO's gate waves 542 s.
+
 
 Whole runs
 ----------
@@ -173,6 +215,12 @@ Whole runs
    * - ``.ci/run``, 8 cores, clean clone of 085d53c
      - 17 min 54 s
      - 25 min
+   * - ``taskset -c 0,1 bash .ci/run``, clean clone of 2384c17
+     - 15 min 25 s
+     - 55 min
+   * - ``taskset -c 0,1 bash .ci/run``, clean clone of 8b33b86
+     - 31 min 7 s
+     - 55 min
 
 At e538b4f the pytest suite took 69 s on 8 cores and 80 s on two. At 36e7948,
 with the equation model's tests and their ngspice benches, it took 86 s on 8
@@ -191,7 +239,9 @@ shifters cost 9% of the path bench's time at tt: 132.5 s against 121.5 s with
 lvt pfets, side by side. At 085d53c, with the NAND LO's start-up runs from
 every stored state and from a ramp at the five corners, it took 867 s in CI.
 tests/test_devices.py alone took 24 s on 8 cores in the working tree of that
-commit, most of it in its second simulations and the repeated mismatch run.
+commit, most of it in its second simulations and the repeated mismatch run. At 2384c17 it took 698 s on two cores, about what it takes on
+eight, since most tests run one ngspice at a time. At 8b33b86 it took 812 s on
+two cores, where the device tables took 79 s of wall time before it.
 
 ``make study-mixer-sweep`` is not part of CI. It took 67 s of wall time and
 2.8 CPU minutes for its nine sizings on 8 cores. At 48c8378, with the design

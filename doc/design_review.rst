@@ -45,7 +45,7 @@ Review of the plan
        pulses from the lo bench, a step of at most 50 ps, B T of at least 50 in
        CI and 200 by make, and nf_check with switch 0 driven directly.
      - planned in item 13. The rx bench shows the cost of the whole front
-       end: one IF period after 40 LO periods takes 1.5 to 3.8 CPU minutes a
+       end: one IF period after 40 LO periods takes 2.0 to 2.6 CPU minutes a
        corner on the schematic (doc/budgets.rst), so a trnoise run through
        ``jerboa_rx`` with B T of 50 in a 1 MHz band, 50 us, would take about
        2 CPU hours a corner before extraction.
@@ -58,7 +58,10 @@ Review of the plan
      - CPU times in doc/budgets.rst, read by ``make budgets`` in every CI run
        from the one whole sign-off run: the layout checks, and the rx, lo and
        iq benches' CPU seconds a corner and a sample against the plan's
-       lines, with the projection for the extracted netlist
+       lines, with the projection for the extracted netlist. In the 2-core CI
+       run of 8b33b86 the rx bench took 119 to 155 s a corner, the lo bench 20
+       to 26 s and the 30 iq samples 729 s, each within its line, and the
+       whole CI run 31 min 7 s
    * - 4
      - A minimum C2MOS divider loaded by two NOR inputs mis-divides, and small
        LO stages give about 1 degree sigma of I/Q error, so mean plus 3 sigma
@@ -125,7 +128,8 @@ Review of the plan
        (tests/test_mixer_layout.py). The lo and iq benches of ``jerboa_rx``
        probe lo0 to lo3 and g0 to g3 as nets of the top cell, and the
        [[fault]] entry gating_nfet_min turns lo_gap negative at four corners,
-       which signoff catches in every sign-off run (doc/rx.rst). The labels on
+       which signoff catches in every sign-off run, down to -307.7 ps at
+       fs_hot in the 2-core CI run of 8b33b86 (doc/rx.rst). The labels on
        metal come with the LO layout in item 8.
    * - 9
      - A stopped, mis-dividing or runt LO leaves the smallest gap positive or
@@ -136,8 +140,9 @@ Review of the plan
      - tests/test_lo_bench.py with a stopped clock, a divide-by-four, a runt
        pulse, duties of 14, 15.5, 34.5 and 36%, a 400 MHz record and phases
        out of order. signoff judges lo_gap on the lo bench of ``jerboa_rx`` at
-       five corners in every sign-off run, and the rx bench refuses a record in
-       which the LO does not divide (tests/test_rx_bench.py, doc/rx.rst). A
+       five corners in every sign-off run, 27.4 to 133.6 ps in the 2-core CI
+       run of 8b33b86, and the rx bench refuses a record in which the LO does
+       not divide (tests/test_rx_bench.py, doc/rx.rst). A
        pulse over 35% now stands where the gaps show its overlap and is still
        refused where they do not (test_wide_pulse_without_an_overlap_fails).
        The crossing runs are planned in item 16.
@@ -174,7 +179,7 @@ Second review of the plan
        high halves, 12.9 uW a pin at tt, since ngspice's current rings from
        step to step and neither a sampled mean nor a clipped one counts it
        (doc/rx.rst). The rx bench gives 168.2 to 334.2 uW at the five corners
-       with the clock inputs.
+       with the clock inputs in the 2-core CI run of 8b33b86.
 
 The study ``make study-clock-power`` drives 15 fF and the input of a clock
 inverter (pfet 8/0.35, nfet 4/0.15) from ideal 1.0 V sources at 866 MHz and

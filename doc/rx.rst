@@ -56,17 +56,18 @@ above the switch's turn-on level, max(0, g_k - V_on) with V_on the sizer's
 Starting near the running state
 -------------------------------
 
-A run from the operating point alone settles slowly, and not where the bias
-bench puts its levels. The DC block leaves rf floating while the switches are
-off, so it starts some 0.1 V from the baseband level and its 100 pF then pulls
-the TIA inputs for microseconds. When the pulses begin, each gate's mean rises
-by about a quarter of its swing and pushes Vb up by 70 mV through Rb, which
-its high-impedance divider takes some 150 LO periods to undo. VBOOST follows
-Vb through the clamp.
+A run from the operating point alone settles slowly. In the operating point
+every gate sits at Vb. When the pulses begin, each gate's mean rises by about
+a quarter of its swing and pushes Vb up by 70 mV through Rb, which its
+high-impedance divider takes some 150 LO periods to undo, and VBOOST follows
+Vb through the clamp. Starting the gates at their low level instead leaves the
+switches off in the operating point, and rf, behind the DC block, then floats
+to 0.44 V at ss_cold against the baseband's 0.58 V. Its 100 pF pulls the TIA
+inputs for microseconds once the switches close.
 
-So the shared part first runs an operating point and then starts the
-transient with .ic on Vb at its operating point, rf at the baseband level
-there, each gate at Vb less 22% of the sizer's gate swing, where a pulse of
+So the shared part first runs an operating point with the gates at Vb and
+then starts the transient with .ic on Vb at its operating point, rf at the
+baseband level there, each gate at Vb less 22% of the sizer's gate swing, where a pulse of
 22% leaves its mean on Vb, and VBOOST at the clamp's balance point, Vb times
 17/9. The pump is unclocked at DC, so VBOOST has no operating point of its
 own. From this start every figure of the rx bench lay within 0.12 dB and 0.1
@@ -109,18 +110,20 @@ delivered current read 13.6 uA sampled at 256 points a period, 15.3 uA at
 1024, 17.6 uA clipped at zero on the simulator's own steps, and 12.9 uA as
 the net charge of its high halves, which is 14.9 fF of clock input at 866 MHz.
 The gate area on clk_p, 0.44 um^2 of nfet and 2.8 um^2 of pfet, makes about
-27 fF of oxide, so 14.9 fF is the right size. A test in tests/test_lo_bench.py
+27 fF of oxide, which a gate passes through only in part over a swing, so
+14.9 fF is of the right size. A test in tests/test_lo_bench.py
 runs a 10 fF load on each clock pin with ngspice and finds C VDD^2 f within 1%.
-The lo_cell bench and the bias benches count the same way; the bias benches
-take the pump's drive as the charge through the pull-ups of the pump phases'
-last inverters.
+The lo_cell bench counts its clock inputs the same way. The bias benches
+integrate their supply's charge too, and take the pump's drive as the charge
+through the pull-ups of the pump phases' last inverters.
 
 Results at five corners
 -----------------------
 
-``signoff run signoff/jerboa_rx.toml --only spec,faults`` on the design of
-this commit ran the three benches on the schematic. The rx and lo figures are
-below.
+The sign-off run of ``taskset -c 0,1 bash .ci/run`` on a clean clone of
+commit 8b33b86 ran the three benches on the schematic, with the same figures
+as a ``signoff run signoff/jerboa_rx.toml --only spec,faults`` in the working
+tree before it. The rx and lo figures are below.
 
 .. list-table:: rx bench
    :header-rows: 1
@@ -304,8 +307,9 @@ The overlap fault
 The [[fault]] entry gating_nfet_min applies tests/faults/gating_nfet_min.patch
 to a copy of the project, which writes the driver nfet of phase 0 at 0.42 um,
 rebuilds the netlists and runs the lo_gap row alone. In the same sign-off run
-the gap went to -307.7 ps at fs_hot and below zero at four of the five
-corners, so signoff counts the fault as caught. Before this commit a pulse
+the gap went to -150.9 ps at tt, -188.1 ps at ss_cold, -124.0 ps at ff_hot and
+-307.7 ps at fs_hot, and stayed at 48.3 ps at sf_cold, so signoff counts the
+fault as caught. Before this commit a pulse
 wider than 35% made the lo post-script refuse the record, which signoff counts
 as no value rather than a fail, and the fault went uncaught at ss_cold and
 sf_cold. A pulse wider than the range now stands where the gaps show an

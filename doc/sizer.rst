@@ -168,11 +168,11 @@ stack nodes inside the latches and NANDs. Of the 201.1 uW at ff_hot, the switch
 gates through Cc take 67.5 uW, the clock inputs 38.3 uW, the clock inverters
 28.2 uW, the NAND outputs with the drivers' inputs 21.9 uW, the divider and the
 data inverters 31.4 uW, and the drivers, the pump inverters and Rb the
-remaining 13.6 uW. The lo bench has no wiring, and there the estimate lies
+remaining 13.6 uW. The lo_cell bench has no wiring, and there the estimate lies
 within 10% of the bench at the five corners (doc/lo.rst).
 
 ``jerboa.sizer.lo_estimate`` gives the same estimate for the [lo] sizes of any
-design file, with the switch gate and the wiring as arguments, so that the lo
+design file, with the switch gate and the wiring as arguments, so that the lo_cell
 bench, which has no wiring, can be held against it.
 
 One run of the delay sigma takes about 2 s, too long for each of the 270 pairs

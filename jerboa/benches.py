@@ -223,8 +223,7 @@ LO_RECORD = "record.txt"
 LO_OUTPUTS = [f"v(lo{phase})" for phase in range(PHASES)]
 LO_GATES = [f"v(g{phase})" for phase in range(PHASES)]
 # Net charges from the supply and out of each clock source since the record's start, which the
-# simulator integrates on its own steps, and the first rise of each clock source. A current sampled
-# at 256 points a period misses part of the 30 ps edges.
+# simulator integrates on its own steps, and the first rise of each clock source.
 SUPPLY_CHARGE = "supply_charge"
 CLOCK_CHARGES = {"clock_p_charge": 1 / (2 * CLOCK), "clock_n_charge": 0.0}
 LO_VECTORS = [*LO_OUTPUTS, *LO_GATES, SUPPLY_CHARGE, *CLOCK_CHARGES]
