@@ -106,7 +106,7 @@ path-corners: bench-parameters
 
 # The rx bench at tt beside the cells' own benches, written to tests/cases/front_end_check.txt for
 # the test that compares them. The path bench then runs with the gate waves of the lo bench and the
-# bias bench's TIA current; the bias bench and the path bench take about ten CPU minutes each.
+# bias bench's TIA current; the bias bench and the path bench take about six and nine CPU minutes.
 .PHONY: front-end-check
 front-end-check: bench-parameters
 	for bench in rx lo lo_cell bias; do \
@@ -119,7 +119,7 @@ front-end-check: bench-parameters
 	    > build/check_path_gates.log 2>&1 || true
 	$(RUN) -m jerboa.benches front-end-check --rx build/signoff/check_rx/spec/rx/tt \
 	    --lo-cell build/signoff/check_lo_cell/spec/lo_cell/tt --bias build/signoff/check_bias/spec/bias/tt \
-	    --path-gates build/signoff/check_path_gates/spec/path_gates/tt --out tests/cases/front_end_check.txt
+	    --path-gates build/signoff/check_path_gates/spec/path_gates/tt --design $(DESIGN) --out tests/cases/front_end_check.txt
 
 .PHONY: rx-corners
 rx-corners: bench-parameters

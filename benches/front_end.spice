@@ -34,5 +34,5 @@ reset
 .endc
 
 * Breakpoints of the clock edges drift apart by rounding over hundreds of periods; minbreak merges
-* those closer than 1 fs. KLU took 10 to 15% off the run at tt.
+* those closer than 1 fs. KLU took 10 to 15% off scratch runs at tt.
 .options minbreak=1e-15 klu

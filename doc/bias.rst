@@ -151,13 +151,13 @@ VBOOST's ripple there, the LO period after which VBOOST stays inside 1.4 to
 1.7 V, the latest period after which VBOOST, Vb (within 5 mV) and the reference
 (within 2%) have all settled, the shunt's mean current and the cell's power.
 The power is VDD times the mean current of the cell's supply, which is net of
-what the shunt returns into VDD, plus the pump's drive, VDD times the charge
-through the pull-up of each pump phase's last inverter, which the LO's supply
-gives. ngspice integrates both charges on its own steps (doc/rx.rst). Until
-the commit that added the benches of the whole front end, the drive was the
-mean of the current that each pump phase delivers into its flying capacitor,
-sampled at 16 points a period, which misses most of the charge of the phases'
-edges; the pump drive and power columns below were counted that way. The
+what the shunt returns into VDD, plus the pump's drive, VDD times the mean
+current through the pull-up of each pump phase's last inverter, which the LO's
+supply gives. ngspice integrates both as charges on its own steps
+(doc/rx.rst). The runs in the tables below counted the drive in an earlier
+way, as the mean of the current that each pump phase delivers into its flying
+capacitor sampled at 16 points a period, which misses most of the charge of
+the phases' edges. The
 post-script fails when the reference carries under 1 uA, when VBOOST leaves
 the window in the last 50 periods, or when anything settles after the 1000 LO
 periods that the other benches allow for settling.
@@ -304,7 +304,8 @@ closest to their duty limit. The same deck at ss_cold with the supply at
 run. These four runs counted the pump's drive the earlier way. On the commit
 that added the benches of the whole front end, ``make front-end-check`` ran it
 at tt with the drive counted by charge: VBOOST 1.559 V, all settled by 872.8
-LO periods, a TIA half at 17.52 uA, 6.94 uW of pump drive and 21.1 uW in all.
+LO periods, a TIA half at 17.52 uA, 6.94 uW of pump drive and 21.1 uW in all,
+against which the sizer's estimate of 18.3 uW lies 13% low.
 The other corners and the all-off start were not run again.
 
 .. list-table:: The ramp bench with the NAND LO

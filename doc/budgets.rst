@@ -154,7 +154,7 @@ the ratio of the plan's probe. The figures below come from the sign-off run of
      -
 
 Each bench keeps within its line on the schematic. Extracted, at the probe's
-ratio, every one of them would exceed its line by a factor of 12 to 22, so the
+ratio, every one of them would exceed its line by a factor of 21 to 22, so the
 extracted rx, lo and iq benches of item 12b need short forms, each compared at
 one point with the full measurement as the plan asks. The whole sign-off run
 took 1730.2 s of user CPU and 930.5 s of wall time on two cores, against the

@@ -31,7 +31,8 @@ Review of the plan
        doc/bias.rst). With a diode clamp VBOOST settled at 1.76 V at
        ss_cold. With the regulated clamp it settles at 1.448 to 1.606 V at
        every corner from both starts. At ss, -40 C and 0.95 V the retimed NOR
-       LO stopped and the pump with it; the NAND LO runs there (doc/bias.rst).
+       LO stopped and the pump with it, and the NAND LO runs there
+       (doc/bias.rst).
        The rx bench takes VBOOST from the pump at the five corners in every
        sign-off run, 1.460 to 1.661 V, and fails when it leaves 1.4 to 1.7 V
        or drifts (doc/rx.rst). The model bench is planned in item 14.
@@ -175,10 +176,10 @@ Second review of the plan
        current its source delivers. The rule stands in the pending row of the
        power figure until the bench exists.
      - ``make study-clock-power``. The rx and lo_cell benches count each
-       clock input as VDD times the net charge its source delivers over its
-       high halves, 12.9 uW a pin at tt, since ngspice's current rings from
-       step to step and neither a sampled mean nor a clipped one counts it
-       (doc/rx.rst). The rx bench gives 168.2 to 334.2 uW at the five corners
+       clock input as VDD times the mean current of the net charge its source
+       delivers over its high halves, 12.9 uW for clk_p at tt, since
+       ngspice's current rings from step to step and neither a sampled mean
+       nor a clipped one counts it (doc/rx.rst). The rx bench gives 168.2 to 334.2 uW at the five corners
        with the clock inputs in the 2-core CI run of 8b33b86.
 
 The study ``make study-clock-power`` drives 15 fF and the input of a clock

@@ -266,8 +266,8 @@ Its post-script prints the least gap between phase k falling through VDD/2
 and phase k+1 rising through it, over the four pairs and every period, the
 duty of each phase, the largest error in the spacing of adjacent phases from
 the lo nets' fundamentals, and the power as VDD times the cell's mean supply
-current plus, for each clock input, VDD times the net charge its source
-delivers over its high halves (doc/rx.rst). It prints no gap unless every phase
+current plus, for each clock input, VDD times the mean current of the net
+charge its source delivers over its high halves (doc/rx.rst). It prints no gap unless every phase
 crosses once each way per period at 433 MHz within 0.5%, and the phases rise in
 order. A duty under 15% voids the record, so a stopped, mis-dividing or runt
 LO is never a pass, and a duty over 35% does too unless a gap shows the
@@ -356,7 +356,7 @@ bench's circuit at tt, where the gap of lo0 into lo1 turns negative. On a scratc
 pump's first stage still at 1.0/2.0 um, the patched cell overlapped by 146.2
 ps at tt.
 Cutting the NAND's clock pfet instead stretches lo0 to a duty of 41%, where the
-lo bench prints no gap at all, so we kept the driver's nfet. The lo_gap row
+lo bench of that day printed no gap at all, so we kept the driver's nfet. The lo_gap row
 names jerboa_rx, so the [[fault]] entry gating_nfet_min runs it on the lo bench
 of the whole front end, where signoff catches it (doc/rx.rst).
 
@@ -430,7 +430,7 @@ The layout is not drawn. The gap rests on the clock pins: the design review
 found 6.1 ps at fs_hot with both clocks at 48% duty, and 3 degrees of I/Q error
 at tt with 100 ps edges on one pin against 30 ps on the other. The cell has no
 clock receiver, and the clock source is not specified (miss:lo:clock_source).
-A scratch run of the lo bench's deck for 30 mismatch samples at fs_hot, the
+A scratch run of the lo_cell bench's deck for 30 mismatch samples at fs_hot, the
 corner with the narrowest gap, gave -2.82 to +2.72 degrees at 3 sigma and a
 least gap of 9.5 ps, inside the rows but past our targets
 (miss:lo:fs_hot_mismatch). With the sizes after the review the cell also runs at

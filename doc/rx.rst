@@ -7,7 +7,9 @@ as nets of its own. Three benches of the whole front end feed the five binding
 rows that name it, so every ``signoff run`` judges S11, gain, power, the LO gap
 and the I/Q phase on its schematic until the layouts exist. This note
 describes the benches, what they measured at the five corners and under
-mismatch, and the one row that the schematic misses.
+mismatch, and the one row that the schematic misses. The figures come from
+the runs named in each section, and the exploratory runs behind the bench's
+choices were scratch runs of copies of its decks outside the repository.
 
 The benches
 -----------
@@ -72,7 +74,8 @@ baseband level there, each gate at Vb less 22% of the sizer's gate swing, where 
 17/9. The pump is unclocked at DC, so VBOOST has no operating point of its
 own. From this start every figure of the rx bench lay within 0.12 dB and 0.1
 degrees of its value after 200 LO periods of settling at every corner, so the
-bench settles for 40. The same start lets the lo and iq benches settle for 10
+bench settles for 40, in scratch runs at the five corners that recorded 640
+periods. The same start lets the lo and iq benches settle for 10
 periods, where against 20 the gap moved by 0.1 ps and the I/Q error by 0.01
 degrees at tt. Against a simulator step of one record step, the rx bench's
 largest step of two moved S11 by 0.17 dB and the gains by 0.03 dB at tt and
@@ -105,10 +108,11 @@ supply gives that charge, and nothing while it pulls down.
 
 Averaging the clock current on a grid does not work. Its spikes are as short
 as the 30 ps edges, and ngspice's current rings in sign from step to step
-while the clock sits high or low. On the lo_cell bench at tt, clk_p's
-delivered current read 13.6 uA sampled at 256 points a period, 15.3 uA at
-1024, 17.6 uA clipped at zero on the simulator's own steps, and 12.9 uA as
-the net charge of its high halves, which is 14.9 fF of clock input at 866 MHz.
+while the clock sits high or low. In a scratch run of the lo_cell bench at tt
+that also wrote the simulator's own steps, clk_p's delivered current read 13.6
+uA sampled at 256 points a period, 15.3 uA at 1024, 17.6 uA clipped at zero on
+the simulator's steps, and 12.9 uA as the net charge of its high halves,
+which is 14.9 fF of clock input at 866 MHz.
 The gate area on clk_p, 0.44 um^2 of nfet and 2.8 um^2 of pfet, makes about
 27 fF of oxide, which a gate passes through only in part over a swing, so
 14.9 fF is of the right size. A test in tests/test_lo_bench.py
@@ -209,7 +213,7 @@ Gain, power and the LO gap meet their rows at every corner on the schematic.
 The power's worst corner is ff_hot at 334.2 uW against the 400 uW row and the
 sizer's 363.1 uW. The drifts over the rx record stayed within 9 mV for VBOOST
 and 13 mV for Vb (sf_cold). The lo bench of the whole front end gives the gaps
-of the lo_cell bench within 2.4 ps.
+of the lo_cell bench within 2.5 ps.
 
 Mismatch
 ~~~~~~~~
@@ -250,7 +254,7 @@ also carry that of the switches, Cbb and the TIAs. We have not shown that the
 two decks draw the same mismatch for a seed: the least gap read from the rx
 record lies 0.9 ps from the iq bench's for the first seed, within the error
 of its coarser grid (2.8 ps without mismatch), but 8.0 ps from it for the
-second, 51.5 against 43.5 ps. The rx bench costs about five times
+second, 51.5 against 43.5 ps. The rx bench costs about six times
 the iq bench's run, so the row stays on the short form.
 
 S11 at ss_cold
@@ -262,8 +266,9 @@ the TIA at its design current, gave -16.4 dB there (doc/sizer.rst). The L-match
 turns a larger mixer resistance into a smaller real part at the port, and two
 things of the real cells raise that resistance at ss_cold: the bias cell runs
 each TIA half at 8.0 uA where the path bench's diode gives it about 14 uA, and
-the LO's pulses are 20.8% wide. The path bench with each change in turn, run
-at ss_cold with ``signoff sim ... path`` on copies of its deck, shows that both
+the LO's pulses are 20.8% wide in the lo bench of the whole front end, 20.7%
+in the lo_cell bench. The path bench with each change in turn, run at ss_cold
+with ``signoff sim ... path`` on scratch copies of its deck, shows that both
 count.
 
 .. list-table:: Path bench at ss_cold
@@ -294,8 +299,10 @@ count.
      - 21.9 + j2.4
      - 23.07
 
-The remaining step from 30.6 to 21.9 ohm comes from the real gate waveform,
-whose edges are slower than the path bench's 5 ps. The sizer chooses Lin and
+We take the remaining step from 30.6 to 21.9 ohm to come from the real gate
+waves, whose edges are slower than the path bench's 5 ps, since the path bench
+with the LO's own waves matches the rx bench at tt (below). We have not run it
+at ss_cold. The sizer chooses Lin and
 Cin for the path bench's conditions, so the fix belongs to the sizer and the
 bias cell: an L-match for the TIA current that the bias cell gives at each
 corner and for the LO's pulse width. Until then the row stays open as
@@ -309,11 +316,12 @@ to a copy of the project, which writes the driver nfet of phase 0 at 0.42 um,
 rebuilds the netlists and runs the lo_gap row alone. In the same sign-off run
 the gap went to -150.9 ps at tt, -188.1 ps at ss_cold, -124.0 ps at ff_hot and
 -307.7 ps at fs_hot, and stayed at 48.3 ps at sf_cold, so signoff counts the
-fault as caught. Before this commit a pulse
-wider than 35% made the lo post-script refuse the record, which signoff counts
-as no value rather than a fail, and the fault went uncaught at ss_cold and
-sf_cold. A pulse wider than the range now stands where the gaps show an
-overlap, and the post-script still refuses it when every gap is open.
+fault as caught. There lo0's duty reached 35.5% at ss_cold and 40.2% at
+fs_hot. The lo post-script used to refuse any pulse wider than 35%, which
+signoff counts as no value rather than a fail, and in a first sign-off run of
+the working tree the fault went uncaught for that reason. A pulse wider than
+the range now stands where the gaps show an overlap, and the post-script still
+refuses it when every gap is open.
 
 Cross-checks
 ------------
@@ -340,7 +348,7 @@ against the sum of the cells' benches at tt on the same design:
      - 70.1
    * - sum
      -
-     - 244.6
+     - 244.5
 
 The sum lies 1.1% above the rx bench, against the test's 5%. The two count the
 pump's last stages twice, once in the LO's supply and once in the pump's
@@ -352,8 +360,8 @@ to g3, averaged over the last ten periods of the record, repeated as a
 piecewise-linear source (benches/path_gates.spice). Its TIA current and VBOOST
 come from the bias bench. The path bench with its own ideal pulses at the
 sizer's levels gave -22.6 dB and 24.6 dB at tt, 4.1 dB and 1.2 dB from the rx
-bench, and with the pulses narrowed to the LO's 22.6% and the TIA at 17.5 uA
-it gave -33.9 dB and 25.2 dB. S11 near a match turns a few ohms into many
+bench, and a scratch run with the pulses narrowed to the LO's 22.6% and the TIA
+at 17.5 uA gave -33.9 dB and 25.2 dB. S11 near a match turns a few ohms into many
 decibels, and the real gate waves, not the path's measurement, make the
 difference. With the gate waves the two agree:
 
@@ -378,8 +386,9 @@ difference. With the gate waves the two agree:
      - -0.07
 
 tests/test_front_end_check.py holds the power within 5% and S11 and the gain
-within 1 dB. The path run took 542 s of analysis time, eight times the path
-bench's own, because every corner of the repeated waves is a breakpoint, so it
+within 1 dB. The path run took 542 s of analysis time, ten times the path
+bench's own 55 s in the same ``make front-end-check``, because every corner of
+the repeated waves is a breakpoint, so it
 runs in ``make front-end-check`` and not in CI.
 
 What is missing

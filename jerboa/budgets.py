@@ -6,7 +6,7 @@ import math
 import re
 from pathlib import Path
 
-from jerboa import DesignError, command
+from jerboa import DesignError, command, devices, read_toml
 
 REPORT = Path("build/signoff/jerboa_rx/report.json")
 # bash's time of the whole signoff run, written by make check
@@ -16,8 +16,10 @@ WHOLE = ("PASS", "OPEN", "FAIL")
 # the runs of each bench in the whole sign-off run, one folder per corner or sample
 SPEC = Path("build/signoff/jerboa_rx/spec")
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
-# The plan's CPU lines: seconds for each run, or for all of a bench's runs together.
+# The plan's CPU lines: seconds for each run, or for all of a bench's runs together. The first two
+# run once at each corner, the iq bench once for each mismatch sample of its row.
 PLAN = {"rx": ("each", 180.0), "lo": ("each", 30.0), "iq": ("all", 900.0)}
+SAMPLED = {"iq": "iq.phase_error_deg"}
 # An extracted transient took about 26 times its schematic's CPU time in the plan's probe.
 EXTRACTED = 26
 
@@ -76,21 +78,37 @@ def analysis_seconds(log):
     return seconds
 
 
-def bench_times(spec=SPEC):
-    """Analysis seconds of every run of each bench of PLAN, by run folder."""
+def expected_runs(limits=devices.LIMITS):
+    """How many runs of each bench of PLAN a whole sign-off run makes: one a corner, or one a sample."""
+    corners = len(devices.corners(limits))
+    rows = read_toml(limits, "limits").get("spec", [])
+    counts = {}
+    for bench in PLAN:
+        if bench not in SAMPLED:
+            counts[bench] = corners
+            continue
+        samples = [row.get("samples") for row in rows if isinstance(row, dict) and row.get("figure") == SAMPLED[bench]]
+        if len(samples) != 1 or isinstance(samples[0], bool) or not isinstance(samples[0], int) or samples[0] < 1:
+            raise DesignError(f"limits file {limits} gives no one count of samples for {SAMPLED[bench]}")
+        counts[bench] = samples[0]
+    return counts
+
+
+def bench_times(spec=SPEC, limits=devices.LIMITS):
+    """Analysis seconds of every run of each bench of PLAN, by run folder; every run must be there."""
     spec = Path(spec)
     found = {}
-    for bench in PLAN:
+    for bench, count in expected_runs(limits).items():
         runs = sorted(folder for folder in (spec / bench).glob("*") if folder.is_dir())
-        if not runs:
-            raise DesignError(f"the sign-off run in {spec} holds no run of the {bench} bench")
+        if len(runs) != count:
+            raise DesignError(f"the sign-off run in {spec} holds {len(runs)} runs of the {bench} bench, not {count}")
         found[bench] = {run.name: analysis_seconds(run / "run.log") for run in runs}
     return found
 
 
-def bench_lines(spec=SPEC):
+def bench_lines(spec=SPEC, limits=devices.LIMITS):
     lines = []
-    for bench, runs in bench_times(spec).items():
+    for bench, runs in bench_times(spec, limits).items():
         kind, line = PLAN[bench]
         total = sum(runs.values())
         if kind == "each":
@@ -106,11 +124,11 @@ def bench_lines(spec=SPEC):
     return lines
 
 
-def report(path=REPORT, times=TIMES, spec=SPEC):
+def report(path=REPORT, times=TIMES, spec=SPEC, limits=devices.LIMITS):
     verdict, rows = checks(path)
     user, system, wall = cpu(times)
     lines = [f"budget {name}: {seconds:.1f} s wall ({status})" for name, status, seconds in rows]
-    lines += bench_lines(spec)
+    lines += bench_lines(spec, limits)
     lines.append(f"budget signoff run: {user:.1f} s user, {system:.1f} s system, {wall:.1f} s wall "
                  f"(verdict {verdict})")
     return "\n".join(lines) + "\n"

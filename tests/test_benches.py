@@ -394,12 +394,13 @@ def test_gate_waves_need_a_whole_record_and_the_bias_figures(tmp_path):
     with pytest.raises(DesignError, match="printed no vboost_v"):
         benches.write_path_gates(DESIGN, tmp_path / "out", lo_run, bias_run)
     lo_run, bias_run = gate_runs(tmp_path / "short", periods=benches.LO_PERIODS - 1)
-    with pytest.raises(DesignError, match="points, not"):
+    with pytest.raises(DesignError, match="spans 19.0000 LO periods, not 20"):
         benches.write_path_gates(DESIGN, tmp_path / "out", lo_run, bias_run)
 
 
-def gate_runs(folder, periods=benches.LO_PERIODS):
-    """An lo run whose gates pulse between 0.65 and 1.5 V, 0.1 V higher in the first half, and a bias run."""
+def gate_runs(folder, periods=benches.LO_PERIODS, stopped=False):
+    """An lo run whose gates pulse between 0.65 and 1.5 V, 0.1 V higher in the first half, and a bias run.
+    A stopped run holds lo2 low."""
     timing = benches.lo_timing(settling=benches.FRONT_END_LO_SETTLING)
     time = timing["start"] + timing["step"] * np.arange(periods * benches.LO_STEPS + 1)
     early = np.where(time < time[0] + 10 / benches.LO, 0.1, 0.0)
@@ -407,7 +408,7 @@ def gate_runs(folder, periods=benches.LO_PERIODS):
     for gate in range(4):
         phase = np.mod(time * benches.LO - gate / 4, 1)
         columns[f"v(xrx.g{gate})"] = np.where(phase < 0.22, 1.5, 0.65) + early
-        columns[f"v(xrx.lo{gate})"] = np.where(phase < 0.22, 1.0, 0.0)
+        columns[f"v(xrx.lo{gate})"] = np.where(phase < 0.22, 1.0, 0.0) * (0.0 if stopped and gate == 2 else 1.0)
     lo_run, bias_run = folder / "lo", folder / "bias"
     lo_run.mkdir(parents=True)
     bias_run.mkdir()
@@ -435,6 +436,12 @@ def test_gates_default_to_the_path_pulses(tmp_path):
         assert np.interp(middle + 0.5 / benches.LO, at, value, period=1 / benches.LO) == pytest.approx(
             level + drive["gate_low"])
         assert value[0] == value[-1]
+
+
+def test_gates_need_an_lo_that_divides(tmp_path):
+    lo_run, bias_run = gate_runs(tmp_path, stopped=True)
+    with pytest.raises(DesignError, match="lo2 crosses VDD/2"):
+        benches.write_path_gates(DESIGN, tmp_path / "out", lo_run, bias_run)
 
 
 def test_gates_take_both_runs_or_neither(tmp_path):

@@ -23,18 +23,18 @@ def written(tmp_path, figures=FIGURES, extra=()):
 
 # the committed comparison at tt
 
-def test_rx_power_against_the_cells():
-    found = benches.front_end_check(benches.read_front_end_check(CHECK), VDD)
+def test_rx_power_against_the_cells(sized_design):
+    found = benches.front_end_check(benches.read_front_end_check(CHECK, sized_design), VDD)
     assert abs(found["power_share"]) <= benches.POWER_MATCH, found
 
 
-def test_rx_gain_against_the_path_bench():
-    found = benches.front_end_check(benches.read_front_end_check(CHECK), VDD)
+def test_rx_gain_against_the_path_bench(sized_design):
+    found = benches.front_end_check(benches.read_front_end_check(CHECK, sized_design), VDD)
     assert abs(found["gain_db"]) <= benches.SIGNAL_MATCH_DB, found
 
 
-def test_rx_s11_against_the_path_bench():
-    found = benches.front_end_check(benches.read_front_end_check(CHECK), VDD)
+def test_rx_s11_against_the_path_bench(sized_design):
+    found = benches.front_end_check(benches.read_front_end_check(CHECK, sized_design), VDD)
     assert abs(found["s11_db"]) <= benches.SIGNAL_MATCH_DB, found
 
 
@@ -67,6 +67,16 @@ def test_sign_of_the_differences(tmp_path):
 
 
 # files that cannot be read
+
+def test_check_on_other_inputs_fails(tmp_path, sized_design):
+    with pytest.raises(DesignError, match="made on other inputs"):
+        benches.read_front_end_check(written(tmp_path, extra=["inputs = " + "0" * 64]), sized_design)
+
+
+def test_check_without_its_inputs_fails(tmp_path, sized_design):
+    with pytest.raises(DesignError, match="made on other inputs"):
+        benches.read_front_end_check(written(tmp_path), sized_design)
+
 
 def test_missing_check_fails(tmp_path):
     with pytest.raises(DesignError, match="no front-end check"):

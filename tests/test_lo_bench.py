@@ -324,9 +324,9 @@ def test_gap_against_ngspice_measure(tmp_path, capsys):
     assert [measured[phase] for phase in range(4)] == pytest.approx(MEASURE_GAPS, abs=0.5)
     found = passes(tmp_path, capsys)
     assert found["gap_ps"] == pytest.approx(min(measured.values()), abs=1.0)
-    # a 10 fF clock load draws C VDD^2 f from each source, and the 10 kohm supply load VDD^2 / R
-    expected = 2 * 10e-15 * VDD ** 2 * benches.CLOCK + VDD ** 2 / 10e3
-    assert found["power_uw"] == pytest.approx(expected * 1e6, rel=0.01)
+    # a 10 fF clock load draws C VDD^2 f from each source, besides the 10 kohm supply load's VDD^2 / R
+    clocks = found["power_uw"] * 1e-6 - VDD ** 2 / 10e3
+    assert clocks == pytest.approx(2 * 10e-15 * VDD ** 2 * benches.CLOCK, rel=0.01)
 
 
 # the lo bench's parameters and deck
@@ -378,6 +378,17 @@ def test_deck_uses_only_written_parameters():
     braced = {word for expression in re.findall(r"\{([^}]*)\}", text) for word in re.findall(r"[a-z_]\w*", expression)}
     assert braced and braced <= known, sorted(braced - known)
     assert "$ROOT/build/design/lo_cell.param" in text
+
+
+def test_clock_rises_follow_the_deck():
+    # the high halves that the post counts start where the deck's clocks rise
+    text = DECK.read_text()
+    for name, source, start in (("clock_p_charge", "vclkp clk_p 0 pulse(0 {vdd} ", "{clock_period / 2}"),
+                                ("clock_n_charge", "vclkn clk_n 0 pulse({vdd} 0 ", "{clock_period / 2}")):
+        assert source + start in text
+    assert benches.CLOCK_CHARGES["clock_p_charge"] == pytest.approx(0.5 / benches.CLOCK)
+    # clk_n falls at half a clock period and rises a half period later, on the period
+    assert benches.CLOCK_CHARGES["clock_n_charge"] == 0.0
 
 
 def test_deck_records_the_vectors_the_post_reads():
@@ -458,7 +469,7 @@ def design_with_turn_on(tmp_path, value):
     return path
 
 
-def test_iq_command_reads_the_turn_on_level(tmp_path, capsys):
+def test_mismatch_command_reads_the_turn_on_level(tmp_path, capsys):
     folder = mismatch_folder(tmp_path / "run", capsys, [20 * PS, -20 * PS])
     assert benches.main(["mismatch", str(folder), "--design", str(design_with_turn_on(tmp_path, TURN_ON))]) == 0
     found = figures(capsys.readouterr().out)
@@ -466,7 +477,7 @@ def test_iq_command_reads_the_turn_on_level(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("value", [None, "high", 2.5, True])
-def test_iq_command_needs_a_turn_on_level(tmp_path, capsys, value):
+def test_mismatch_command_needs_a_turn_on_level(tmp_path, capsys, value):
     folder = mismatch_folder(tmp_path / "run", capsys, [PS, -PS])
     design_path = tmp_path / "design.json"
     design_path.write_text(json.dumps({"predicted": {"tt": {} if value is None else {"switch_turn_on_v": value}}}))

@@ -195,16 +195,26 @@ def test_missing_pulse_fails(tmp_path, capsys):
           "the divider has not settled: lo2 crosses VDD/2 rising 432 and falling 432 times in 433 LO periods")
 
 
-@pytest.mark.parametrize("steps, passing", [(1, True), (2, False)])
-def test_looser_period_tolerance_of_the_rx_record(tmp_path, capsys, steps, passing):
-    # One pulse of lo0 late by whole record steps, which the crossings read exactly: 36 ps lies
-    # inside the rx bench's 2% of a period though past the lo bench's 0.5%, and 72 ps past both.
+# edges slow enough that the record's linear interpolation reads a crossing exactly
+SLOW_EDGE = 4 * benches.rx_timing()["step"]
+
+
+def slow_phase(time, start):
+    """A 25% pulse train crossing VDD/2 at start + n periods, with edges of SLOW_EDGE."""
+    phase = np.mod(time - start + SLOW_EDGE / 2, PERIOD)
+    return VDD * np.minimum(np.clip(phase / SLOW_EDGE, 0, 1), np.clip((PERIOD / 4 - phase + SLOW_EDGE) / SLOW_EDGE, 0, 1))
+
+
+@pytest.mark.parametrize("late, passing", [(0.98, True), (1.02, False)])
+def test_period_tolerance_of_the_rx_record(tmp_path, capsys, late, passing):
+    # one pulse of lo0 late by just under and just over the rx bench's 2% of a period
     time = rx_time()
-    late = steps * benches.rx_timing()["step"]
-    phases = lo_bench.four_phases(time)
-    middle = time[0] + (lo_bench.FIRST_RISE + 199) * PERIOD + PERIOD / 8
+    first = time[0] + lo_bench.FIRST_RISE * PERIOD
+    phases = {f"v(lo{phase})": slow_phase(time, first + phase * PERIOD / 4) for phase in range(4)}
+    middle = first + 199 * PERIOD + PERIOD / 8
     window = np.abs(time - middle) < PERIOD / 4
-    phases["v(lo0)"][window] = lo_bench.four_phases(time, delays=(late, 0.0, 0.0, 0.0))["v(lo0)"][window]
+    delay = late * benches.RX_PERIOD_TOLERANCE * PERIOD
+    phases["v(lo0)"][window] = slow_phase(time, first + delay)[window]
     rx_record(tmp_path, phases=phases)
     if passing:
         passes(tmp_path, capsys)

@@ -310,7 +310,7 @@ def corner_run(copy, corner):
     run = folder / "spec" / "lo_cell" / corner
     found = {"folder": relative(run), "log": relative(log), "signoff_status": status}
     try:
-        # signoff sim exits 1 while the lo_gap row stays unmeasured, as in benches/corners.sh
+        # signoff sim may exit 1 over rows the bench does not feed, as benches/corners.sh allows
         if status > 1:
             raise DesignError(f"signoff sim exited with {status}; see {relative(log)}")
         figures = post_figures(run / "post.log")
