@@ -160,15 +160,15 @@ one point with the full measurement as the plan asks. The whole sign-off run
 took 1730.2 s of user CPU and 930.5 s of wall time on two cores, against the
 plan's 80 CPU minutes, and its spec check took 814 s of wall time.
 
-The same runs in ``.ci/run`` on all eight cores of a clean clone of ebf0516,
-with eight ngspice runs side by side, took 1.6 to 2.6 times as long a run: the
-rx bench 244.6 to 274.7 s a corner, the lo bench 51.5 to 60.4 s and the 30 iq
-samples 1134.2 s, each past its line, while the whole spec check took 372 s of
-wall time against 814 s on two cores. Analysis time a run is therefore no
-property of a bench alone on this machine; it grows with the runs beside it.
-We hold the lines on the two-core figures, where each run has a core to
-itself, and ``make budgets`` prints the figures of whichever run made the
-report.
+``.ci/run`` on all eight cores ran the same benches twice. On a clean clone
+of ebf0516 each run took 1.6 to 2.6 times its two-core time: the rx bench
+244.6 to 274.7 s a corner, the lo bench 51.5 to 60.4 s and the 30 iq samples
+1134.2 s, each past its line. On a clean clone of a0ec812, with the benches
+unchanged, they took 129.0 to 165.3 s, 23.1 to 27.1 s and 780.6 s, each
+within its line. We have not found what slowed the first run. The machine's
+speed varies from run to run, as it did on earlier days (below), so one run's
+analysis time is a rough figure, and the rx bench keeps under 10% to spare in
+the faster runs.
 
 The rx bench's settling before the record is 40 LO periods of its 473, so the
 record of one IF period is most of its cost. The lo and iq benches settle for
@@ -234,6 +234,9 @@ Whole runs
    * - ``.ci/run``, 8 cores, clean clone of ebf0516
      - 20 min 5 s
      - 25 min
+   * - ``.ci/run``, 8 cores, clean clone of a0ec812
+     - 13 min 13 s
+     - 25 min
 
 At e538b4f the pytest suite took 69 s on 8 cores and 80 s on two. At 36e7948,
 with the equation model's tests and their ngspice benches, it took 86 s on 8
@@ -255,7 +258,7 @@ tests/test_devices.py alone took 24 s on 8 cores in the working tree of that
 commit, most of it in its second simulations and the repeated mismatch run. At 2384c17 it took 698 s on two cores, about what it takes on
 eight, since most tests run one ngspice at a time. At 8b33b86 it took 812 s on
 two cores, where the device tables took 79 s of wall time before it, and at
-ebf0516 659 s on eight.
+ebf0516 659 s on eight and at a0ec812 451 s.
 
 ``make study-mixer-sweep`` is not part of CI. It took 67 s of wall time and
 2.8 CPU minutes for its nine sizings on 8 cores. At 48c8378, with the design
