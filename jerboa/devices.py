@@ -312,14 +312,14 @@ def read_columns(path, expected, where):
     return {name: data[:, index + 1] for index, name in enumerate(names)}
 
 
-def read_printed(path, where):
-    """name = value lines of ngspice's print command."""
+def read_printed(path, where, comment=None):
+    """name = value lines of ngspice's print command, without the lines that start with comment."""
     path = Path(path)
     if not path.is_file():
         raise DesignError(f"ngspice wrote no {path.name} for {where}")
     values = {}
     for line in path.read_text().splitlines():
-        if not line.strip():
+        if not line.strip() or (comment and line.startswith(comment)):
             continue
         match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
         try:

@@ -70,7 +70,7 @@ def test_sign_of_the_differences(tmp_path):
 
 def test_check_on_other_inputs_fails(tmp_path, sized_design):
     with pytest.raises(DesignError, match="made on other inputs"):
-        benches.read_front_end_check(written(tmp_path, extra=["inputs = " + "0" * 64]), sized_design)
+        benches.read_front_end_check(written(tmp_path, extra=["* inputs: " + "0" * 64]), sized_design)
 
 
 def test_check_without_its_inputs_fails(tmp_path, sized_design):
