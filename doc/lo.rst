@@ -53,7 +53,11 @@ The cell
    * - port
      - description
    * - clk_p, clk_n
-     - 2xLO clock, 0 to VDD, in antiphase
+     - 2xLO clock, 0 to VDD, in antiphase. Every figure holds for 50% duty,
+       no skew and equal 30 ps edges. Duty error, skew and unequal edges
+       together must leave the I/Q error within about 1 degree, which 2% of
+       duty, 5 ps of skew or 20 ps of edge difference each use up alone
+       (Clock input)
    * - vb
      - bias of the switch gates, from the bias cell
    * - g0 to g3
@@ -421,7 +425,9 @@ fs_hot. The data inverters of the I phases, which drive the pump, have a weak
 pull-up, so that the pump phases come back towards 50% duty where the latches
 rise slowly. The cost is about 12 uW at ff_hot. With these sizes ``make
 lo-crossing`` divides at ss, -40 C and 0.95 V with a gap of 142.4 ps, duties
-of 17.6 to 19.0% and a spacing error of -1.22 degrees, for 103.3 uW.
+of 17.6 to 19.0% and a spacing error of -1.22 degrees, for 103.3 uW. The
+whole front end does not work at that crossing (The front end on its benches,
+What is missing).
 
 What is missing
 ---------------
@@ -429,7 +435,8 @@ What is missing
 The layout is not drawn. The gap rests on the clock pins: the design review
 found 6.1 ps at fs_hot with both clocks at 48% duty, and 3 degrees of I/Q error
 at tt with 100 ps edges on one pin against 30 ps on the other. The cell has no
-clock receiver, and the clock source is not specified (miss:lo:clock_source).
+clock receiver, so the clock must meet the conditions that the Ports table
+gives for clk_p and clk_n (miss:lo:clock_source).
 A scratch run of the lo_cell bench's deck for 30 mismatch samples at fs_hot, the
 corner with the narrowest gap, gave -2.82 to +2.72 degrees at 3 sigma and a
 least gap of 9.5 ps, inside the rows but past our targets

@@ -260,11 +260,14 @@ the iq bench's run, so the row stays on the short form.
 S11 at ss_cold
 --------------
 
-S11 misses its row at ss_cold, at -8.14 dB with Zin of 21.9 + j2.4 ohm, and
-sf_cold keeps 2.7 dB of margin. The path bench, with ideal 25% gate pulses and
-the TIA at its design current, gave -16.4 dB there (doc/sizer.rst). The L-match
-turns a larger mixer resistance into a smaller real part at the port, and two
-things of the real cells raise that resistance at ss_cold: the bias cell runs
+S11 misses its row at ss_cold, at -8.14 dB with Zin of 21.9 + j2.4 ohm.
+sf_cold keeps 2.7 dB of margin on the schematic. With the drawn mixer
+extracted, S11 fails at sf_cold too and the gain fails at ss_cold, because the
+wiring of the switch gates lowers their swing and narrows their pulses. The
+path bench, with ideal 25% gate pulses and the TIA at its design current, gave
+-16.4 dB at ss_cold (doc/sizer.rst). The L-match turns a larger mixer
+resistance into a smaller real part at the port, and two things of the real
+cells raise that resistance at ss_cold: the bias cell runs
 each TIA half at 8.0 uA where the path bench's diode gives it about 14 uA, and
 the LO's pulses are 20.8% wide in the lo bench of the whole front end, 20.7%
 in the lo_cell bench. The path bench with each change in turn, run at ss_cold
@@ -396,6 +399,9 @@ What is missing
 
 The extracted netlists of these benches wait for the layouts, and their CPU
 cost there is projected in doc/budgets.rst. S11 misses at ss_cold until the
-sizer matches the board to the cells' TIA current and pulse width. The bias
+sizer matches the board to the cells' TIA current and pulse width. With the
+drawn mixer extracted and the other cells on the schematic, S11 fails at
+sf_cold and ss_cold and the gain at ss_cold, and at ss, -40 C and 0.95 V the
+whole front end fails both by a wide margin. The bias
 bench with the NAND LO has not run at fs_hot or from the all-off start, and
 the rx bench runs only at the default code.
